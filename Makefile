@@ -1,0 +1,43 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice)
+RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
+
+.PHONY: all netlists logic test check clean
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem exits with odd codes even on success, so the netlist itself is checked
+$(BUILD)/spice/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
+	cd cells && xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(@F) $*.sch > $(abspath $(@D))/$*.xschem.log 2>&1 || true
+	@grep -q '^\.ends' $@ || { echo "xschem gave no netlist for $*"; cat $(@D)/$*.xschem.log; rm -f $@; exit 1; }
+
+logic: $(BUILD)/rtl/sar_cosim.vvp
+
+$(BUILD)/rtl/sar_cosim.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s sar_cosim $(RTL)
+
+test: all
+	tclsh tests/all.tcl
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Every configuration runs whole. OPEN exits 0, FAIL and ERROR do not.
+check: test
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Pending (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

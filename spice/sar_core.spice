@@ -1,0 +1,39 @@
+.subckt sar_core VDD VSS VREFP VCM VREFN VINP VINN CLK SAMPLE_IN CMP_EN_IN
++ UPP8 UPP7 UPP6 UPP5 UPP4 UPP3 UPP2 UPP1 UPP0
++ DNP8 DNP7 DNP6 DNP5 DNP4 DNP3 DNP2 DNP1 DNP0
++ UPN8 UPN7 UPN6 UPN5 UPN4 UPN3 UPN2 UPN1 UPN0
++ DNN8 DNN7 DNN6 DNN5 DNN4 DNN3 DNN2 DNN1 DNN0
++ CMP
+
+* SAMPLING
+xsample_p VDD VSS SAMPLE VINP TOPP bootstrap_switch
+xsample_n VDD VSS SAMPLE VINN TOPN bootstrap_switch
+
+* FEEDTHROUGH DUMMIES
+* Each off dummy couples the other input onto this top plate as the switch
+* couples its own, so the hold-mode feedthrough cancels in the difference.
+xdummy_p TOPP VSS VINN VSS sky130_fd_pr__nfet_01v8 DUMMY_SIZE
+xdummy_n TOPN VSS VINP VSS sky130_fd_pr__nfet_01v8 DUMMY_SIZE
+
+* ARRAYS
+xcdac_p VDD VSS VREFP VCM VREFN TOPP
++ UPP8 UPP7 UPP6 UPP5 UPP4 UPP3 UPP2 UPP1 UPP0
++ DNP8 DNP7 DNP6 DNP5 DNP4 DNP3 DNP2 DNP1 DNP0 cdac
+xcdac_n VDD VSS VREFP VCM VREFN TOPN
++ UPN8 UPN7 UPN6 UPN5 UPN4 UPN3 UPN2 UPN1 UPN0
++ DNN8 DNN7 DNN6 DNN5 DNN4 DNN3 DNN2 DNN1 DNN0 cdac
+
+* COMPARATOR
+xcomparator VDD VSS CLK1 CLK2 TOPP TOPN OUTP OUTN comparator
+xskew VDD VSS CLK1 CLK2 skew_cell
+
+* DECISION LATCH
+xlatch_set OUTN QB VSS VSS VDD VDD CMP sky130_fd_sc_hd__nand2_1
+xlatch_reset OUTP CMP VSS VSS VDD VDD QB sky130_fd_sc_hd__nand2_1
+
+* CLOCK GATING AND BUFFERS
+xsample_buffer SAMPLE_IN VSS VSS VDD VDD SAMPLE sky130_fd_sc_hd__buf_2
+xenable_buffer CMP_EN_IN VSS VSS VDD VDD CMP_EN sky130_fd_sc_hd__buf_1
+xclock_gate CLK CMP_EN VSS VSS VDD VDD CLK_GATED sky130_fd_sc_hd__and2_1
+xclock_buffer CLK_GATED VSS VSS VDD VDD CLK1 sky130_fd_sc_hd__clkbuf_4
+.ends sar_core
