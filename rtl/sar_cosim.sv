@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 // ngspice's Icarus shim hangs on a port wider than 32 bits, so the outputs
-// leave in three vectors. ngspice lists each vector's bits MSB first.
+// leave in three ports. The d_cosim instance lists their bits in one vector,
+// port after port in this order and each port MSB first.
 module sar_cosim (
     input  wire [2:0]  digital_in,    // {cmp, rst_n, clk}
     output wire [17:0] plate_p,       // {dn_p, up_p}

@@ -12,8 +12,11 @@ xsample_n VDD VSS SAMPLE VINN TOPN bootstrap_switch
 * FEEDTHROUGH DUMMIES
 * Each off dummy couples the other input onto this top plate as the switch
 * couples its own, so the hold-mode feedthrough cancels in the difference.
-xdummy_p TOPP VSS VINN VSS sky130_fd_pr__nfet_01v8 DUMMY_SIZE
-xdummy_n TOPN VSS VINP VSS sky130_fd_pr__nfet_01v8 DUMMY_SIZE
+* Same size and fingers as the sampling switch MS.
+xdummy_p VINN VSS TOPP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4
++ ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625
+xdummy_n VINP VSS TOPN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4
++ ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625
 
 * ARRAYS
 xcdac_p VDD VSS VREFP VCM VREFN TOPP
