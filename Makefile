@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice)
 RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
-.PHONY: all netlists logic test check clean
+.PHONY: all netlists logic test check plots clean
 all: netlists logic
 
 netlists: $(NETLISTS)
@@ -38,6 +38,11 @@ check: test
 	done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# Plots for the docs, outside CI. They need gnuplot (Debian gnuplot-nox).
+plots: all
+	signoff sim signoff/nemra_sar.toml dc_codes --corner tt --out $(BUILD)/plots
+	gnuplot -e "data='$(BUILD)/plots/spec/dc_codes/tt/top_plates.txt'" scripts/plot_conversion.gp
 
 clean:
 	rm -rf $(BUILD)

@@ -1,12 +1,12 @@
 comp_noise: input-referred noise of the comparator
 
 * The figure is an estimate from .noise, because ngspice has no periodic noise
-* analysis. The transient gives T_int, the F levels and the pre-amplifier gain,
-* and two more copies of the comparator, held by bench bias at the integration
-* point and at the gain peak, give the two .noise parts.
+* analysis. The transient gives T_int, the F level and the gain at the CLK2
+* edge, and three more copies of the comparator, held by bench bias, give the
+* pre-amplifier part and the latch part.
 
 .include benches/comp_stage.inc
-.param vin=1m f_hold={vdd} f_peak={vdd} held=0
+.param vin=1m f_hold=0 f_edge=0 held=0
 
 vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 5n 1n 1n 30.25n 62.5n)
@@ -17,9 +17,9 @@ vn inn_src 0 {0.9-vin/2}
 xstage vdd vdd clk en inp_src inn_src q qb comp_stage
 .ic v(q)=0
 
-* Both held copies sit in reset (held = 0) with F at VDD through the transient,
-* so that they carry no current, and are switched on for .noise only, because a
-* balanced latch will not hold in a transient.
+* Every held copy is unpowered (held = 0) through the transient and is switched
+* on for .noise only, because a balanced latch will not hold in a transient.
+vheld held_vdd 0 {vdd*held}
 
 * PRE-AMPLIFIER AT ITS INTEGRATION POINT
 * CLK1 high and CLK2 low. F+ and F- have no DC path in this phase, so each is
@@ -31,17 +31,19 @@ vpre_inn pre_inn 0 0.9
 vpre_hold pre_hold 0 {f_hold}
 lpre_fp xpre.fp pre_hold 1e9
 lpre_fn xpre.fn pre_hold 1e9
-xpre vdd 0 pre_clk1 0 pre_inp pre_inn pre_outp pre_outn comparator
+xpre held_vdd 0 pre_clk1 0 pre_inp pre_inn pre_outp pre_outn comparator
 
-* LATCH AT THE GAIN PEAK
-* CLK1 high and CLK2 low, F+ and F- forced to their level at the gain peak.
-* The intermediate pair then carries the latch current and the latch sits at
-* its balanced point, so its noise is referred to F. With CLK2 high the tails
-* pull SP and SN to ground and cut MK1 and MK2 off, which leaves no gain from F.
-vlat_clk lat_clk 0 {vdd*held}
-vlat_fp xlat.fp 0 {f_peak} ac 1
-vlat_fn xlat.fn 0 {f_peak}
-xlat vdd 0 lat_clk 0 pre_inn pre_inn lat_outp lat_outn comparator
+* LATCH AT ITS BALANCE POINT
+* F+ and F- are forced to their level at the CLK2 edge. In xmk only the
+* intermediate pair feeds the latch (CLK2 low), in xtail the CLK2 tails do.
+vlat_clk1 lat_clk1 0 {vdd*held}
+vlat_clk2 lat_clk2 0 {vdd*held}
+xmk held_vdd 0 lat_clk1 0 pre_inn pre_inn mk_outp mk_outn comparator
+vmk_fp xmk.fp 0 {f_edge} ac 1
+vmk_fn xmk.fn 0 {f_edge}
+xtail held_vdd 0 lat_clk1 lat_clk2 pre_inn pre_inn tail_outp tail_outn comparator
+vtail_fp xtail.fp 0 {f_edge} ac 1
+vtail_fn xtail.fn 0 {f_edge}
 
 .control
 * TRANSIENT AT THE SAME CORNER
@@ -62,37 +64,62 @@ let t_on = t_rise + t_int
 meas tran fp_on find v(xstage.xcmp.fp) at=t_on
 meas tran fn_on find v(xstage.xcmp.fn) at=t_on
 
-* The F difference peaks before F bottoms out, and that peak is the gain the
-* latch can take, so it stands for the gain at the CLK2 edge.
-let split_f = v(xstage.xcmp.fn) - v(xstage.xcmp.fp)
-meas tran split_peak max split_f from=t_rise to=t_clk2
-let split_near = 0.98*split_peak
-meas tran t_peak when split_f=split_near rise=1 from=t_rise
-meas tran fp_peak find v(xstage.xcmp.fp) at=t_peak
-meas tran fn_peak find v(xstage.xcmp.fn) at=t_peak
-let gain_peak = split_peak/1m
-print gain_peak
-
-* latch regeneration time from CLK2 to half a supply of difference
+* GAIN AT THE CLK2 EDGE
+* F has collapsed by the CLK2 edge at every corner and the pre-amplified
+* difference then sits on LP and LN, so the gain is taken there.
 let split = v(xstage.xcmp.lp) - v(xstage.xcmp.ln)
-meas tran t_split when split=half rise=1 from=t_clk2
-let t_latch = t_split - t_clk2
-let t_latch_ns = t_latch*1e9
-print t_latch_ns
+meas tran split_edge find split at=t_clk2
+meas tran fp_edge find v(xstage.xcmp.fp) at=t_clk2
+meas tran fn_edge find v(xstage.xcmp.fn) at=t_clk2
+let gain_edge = split_edge/1m
+print gain_edge
 
 let hold = (v(vdd)[0] + (fp_on + fn_on)/2)/2
-let edge = (fp_peak + fn_peak)/2
+let edge = (fp_edge + fn_edge)/2
 let f_pre = 1/(2*t_int)
-let f_lat = 1/(2*t_latch)
 set hold = "$&hold"
 set edge = "$&edge"
 set f_pre = "$&f_pre"
-set f_lat = "$&f_lat"
-set gain = "$&gain_peak"
+set gain = "$&gain_edge"
+
+* LATCH TIME CONSTANT
+* Taken from the growth of the split between VDD/32 and VDD/4 after the CLK2
+* edge. Where the gain has already carried the split past VDD/32 at the edge
+* (ff_hot), the transient is repeated at a tenth of the input for the time
+* constant alone, so the window still starts after the edge.
+let split_low = v(vdd)[0]/32
+let split_high = v(vdd)[0]/4
+set split_low = "$&split_low"
+set split_high = "$&split_high"
+set t_from = "$&t_clk2"
+set latch_ok = 1
+if split_edge ge split_low
+  alterparam vin = 0.1m
+  reset
+  tran 5p 12n
+  let half = v(vdd)[0]/2
+  let split = v(xstage.xcmp.lp) - v(xstage.xcmp.ln)
+  meas tran t_clk2_small when v(xstage.clk2)=half rise=1
+  meas tran split_edge_small find split at=t_clk2_small
+  set t_from = "$&t_clk2_small"
+  if split_edge_small ge $split_low
+    echo "split past VDD/32 at the CLK2 edge at a tenth of the input: no figure"
+    set latch_ok = 0
+  end
+end
+if $latch_ok
+  meas tran t_low when split=$split_low rise=1 from=$t_from
+  meas tran t_high when split=$split_high rise=1 from=$t_from
+  let tau = (t_high - t_low)/log(8)
+  let tau_ps = tau*1e12
+  print tau_ps
+  let f_lat = 10/(2*pi*tau)
+  set f_lat = "$&f_lat"
+end
 
 * PRE-AMPLIFIER NOISE TO 1/(2 T_INT)
 alterparam f_hold = $hold
-alterparam f_peak = $edge
+alterparam f_edge = $edge
 alterparam held = 1
 reset
 op
@@ -103,14 +130,29 @@ let preamp_uv = inoise_total*1e6
 print preamp_uv
 set preamp = "$&preamp_uv"
 
-* LATCH NOISE REFERRED TO F, THEN TO THE INPUT
+* LATCH NOISE ON LP AND LN, THEN TO THE INPUT
+* Noise on the latch nodes at the start of regeneration is the integral of the
+* output noise through the regenerative pole, so it is taken to ten times the
+* pole of the measured time constant. Above that the devices' series
+* resistances leave a flat floor that the regeneration never amplifies.
 setplot const
-noise v(xlat.lp, xlat.ln) vlat_fp dec 20 1e3 $f_lat
-let latch_f_uv = inoise_total*1e6
-print latch_f_uv
-let latch_uv = latch_f_uv/abs($gain)
-print latch_uv
-let noise_uv = sqrt($preamp^2 + latch_uv^2)
-print noise_uv
+noise v(xmk.lp, xmk.ln) vmk_fp dec 20 1e3 $f_lat
+let mk_uv = onoise_total*1e6
+print mk_uv
+set mk = "$&mk_uv"
+setplot const
+noise v(xtail.lp, xtail.ln) vtail_fp dec 20 1e3 $f_lat
+let tail_uv = onoise_total*1e6
+print tail_uv
+let latch_node_uv = sqrt($mk^2 + tail_uv^2)
+print latch_node_uv
+if $gain gt 0
+  let latch_uv = latch_node_uv/$gain
+  print latch_uv
+  let noise_uv = sqrt($preamp^2 + latch_uv^2)
+  print noise_uv
+else
+  echo "no gain at the CLK2 edge: no figure"
+end
 .endc
 .end

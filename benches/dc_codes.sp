@@ -43,7 +43,11 @@ xlogic clk rst_n cmp sample cmp_en
 .control
 save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 save v(vdd) v(vrefp) v(vcm) vdd#branch vrefp#branch vcm#branch
+save v(xcore.topp) v(xcore.topn) v(clk)
 run
+
+* TOP PLATES FOR THE CONVERSION PLOT
+wrdata top_plates.txt v(xcore.topp) v(xcore.topn) v(clk)
 
 * CODES
 let conversion = 1

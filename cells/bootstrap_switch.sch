@@ -10,20 +10,19 @@ C {ipin.sym} -400 80 0 0 {name=p3 lab=SAMPLE}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=VIN}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=VOUT}
 T {CONTROL INVERTERS} -20 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MIP W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MIP W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=lMIPt lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=lMIPg lab=SAMPLE}
 C {lab_pin.sym} 20 30 0 1 {name=lMIPb lab=SB}
 C {lab_pin.sym} 20 0 0 1 {name=lMIPk lab=VDD}
-T {wider than the load it drives,
-so SB holds its rail while SI and X swing} 70 -40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MIN W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum: a slow SB edge kicks SI
+and X less far past the rails} 70 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MIN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=lMINt lab=SB}
 C {lab_pin.sym} -20 200 0 0 {name=lMINg lab=SAMPLE}
 C {lab_pin.sym} 20 230 0 1 {name=lMINb lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=lMINk lab=VSS}
-T {holds SB low against
-the track-start coupling} 70 160 0 0 0.25 0.25 {}
+T {minimum, as MIP} 70 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MIP2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=lMIP2t lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=lMIP2g lab=SB}
@@ -55,12 +54,14 @@ T {long and weak on purpose: CB and
 so G rise over several ns, so VOUT
 follows a full-scale step and
 G-VOUT stays under 1.95 V at ff_hot} 870 160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MCB W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MCB W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=lMCBt lab=CB}
 C {lab_pin.sym} 1180 0 0 0 {name=lMCBg lab=SB}
 C {lab_pin.sym} 1220 30 0 1 {name=lMCBb lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=lMCBk lab=VSS}
-T {minimum: grounds CB in hold} 1270 -40 0 0 0.25 0.25 {}
+T {grounds CB within a nanosecond in hold,
+so C1 pulls G and CT down together
+before the discharge path takes G} 1270 -40 0 0 0.25 0.25 {}
 T {BOOTSTRAP} 1180 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MCT W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=lMCTt lab=VDD}
@@ -95,14 +96,15 @@ C {lab_pin.sym} 2020 230 0 1 {name=lMKb lab=CB}
 C {lab_pin.sym} 2020 200 0 1 {name=lMKk lab=VSS}
 T {minimum: starts MTG before G rises} 2070 160 0 0 0.25 0.25 {}
 T {GATE DISCHARGE} -20 380 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=MG1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MG1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=lMG1t lab=G}
-C {lab_pin.sym} -20 500 0 0 {name=lMG1g lab=VDD}
-C {lab_pin.sym} 20 530 0 1 {name=lMG1b lab=X}
+C {lab_pin.sym} -20 500 0 0 {name=lMG1g lab=CT}
+C {lab_pin.sym} 20 530 0 1 {name=lMG1b lab=X1}
 C {lab_pin.sym} 20 500 0 1 {name=lMG1k lab=VSS}
-T {lvt cascode with gate at VDD:
-X stays near VDD - Vt while G falls
-from VIN + VDD, so G-X stays low} 70 460 0 0 0.25 0.25 {}
+T {upper cascode, gate on CT: X1 stays
+within a Vt of CT, so the drop from
+VIN + VDD splits over MG1 and MG3.
+In track it charges X1 as a diode} 70 460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MG2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 470 0 1 {name=lMG2t lab=X}
 C {lab_pin.sym} 380 500 0 0 {name=lMG2g lab=SB}
@@ -116,6 +118,28 @@ C {lab_pin.sym} 780 500 0 0 {name=lMXPg lab=SB}
 C {lab_pin.sym} 820 530 0 1 {name=lMXPb lab=X}
 C {lab_pin.sym} 820 500 0 1 {name=lMXPk lab=VDD}
 T {holds X at VDD in track} 870 460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MG3 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=lMG3t lab=X1}
+C {lab_pin.sym} -20 800 0 0 {name=lMG3g lab=VDD}
+C {lab_pin.sym} 20 830 0 1 {name=lMG3b lab=X}
+C {lab_pin.sym} 20 800 0 1 {name=lMG3k lab=VSS}
+T {lower cascode, lvt with gate at VDD
+so X stays high while G falls} 70 760 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 800 0 0 {name=C5 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 770 0 1 {name=lC5t lab=P}
+C {lab_pin.sym} 400 830 0 1 {name=lC5b lab=VDD}
+T {about 8 fF: holds P below VDD + 60 mV
+against the SI kick at track start} 450 760 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=C6 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 770 0 1 {name=lC6t lab=X}
+C {lab_pin.sym} 800 830 0 1 {name=lC6b lab=VSS}
+T {about 8 fF: holds X against the
+SB kick through MG2 and MXP} 850 760 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=C7 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 770 0 1 {name=lC7t lab=SI}
+C {lab_pin.sym} 1200 830 0 1 {name=lC7b lab=VSS}
+T {about 8 fF: holds SI against the
+SB kick through INV2} 1250 760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 1 {name=lC1t lab=CT}
 C {lab_pin.sym} 1200 530 0 1 {name=lC1b lab=CB}

@@ -58,12 +58,12 @@ C {lab_pin.sym} 250 30 2 0 {name=l10 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 550 0 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 550 -30 2 0 {name=l11 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 550 30 2 0 {name=l12 sig_type=std_logic lab=VSS}
-T {32 fF MIM, about 40 fF on F with drains and MK gates, sets the noise and T_int} 260 40 0 0 0.2 0.2 {}
+T {32 fF MIM, with the pair drains and MK gates it sets the noise and T_int} 260 40 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M1
 L=0.5
-W=8
-nf=4
+W=24
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -76,12 +76,12 @@ C {lab_pin.sym} 120 70 2 0 {name=l13 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 80 100 0 0 {name=l14 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 120 130 2 0 {name=l15 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 120 100 2 0 {name=l16 sig_type=std_logic lab=VSS}
-T {lvt pair of 4 um2 a device, with drive at 0.9 V common mode at ss_cold, carries the offset budget} 150 120 0 0 0.2 0.2 {}
+T {lvt pair of 12 um2 a device carries the offset budget, and its higher gm/Id raises the gain into the latch} 150 120 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=M2
 L=0.5
-W=8
-nf=4
+W=24
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -97,7 +97,7 @@ C {lab_pin.sym} 420 100 2 0 {name=l20 sig_type=std_logic lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8.sym} 250 250 0 0 {name=M5
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -111,12 +111,12 @@ C {lab_pin.sym} 270 220 2 0 {name=l21 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 230 250 0 0 {name=l22 sig_type=std_logic lab=CLK1}
 C {lab_pin.sym} 270 280 2 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 270 250 2 0 {name=l24 sig_type=std_logic lab=VSS}
-T {tail sets the F slope, T_int 0.6 ns at ss_cold against a 1.25 ns skew delay} 300 270 0 0 0.2 0.2 {}
+T {tail sets the F slope. W = 1.5 lowers the pair overdrive, so more gain reaches MK before F collapses, with T_int 0.66 ns at ss_cold against 1.25 ns of skew} 300 270 0 0 0.2 0.2 {}
 
 T {INTERMEDIATE PAIR} 800 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 100 0 0 {name=MK1
 L=0.35
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -130,11 +130,11 @@ C {lab_pin.sym} 820 70 2 0 {name=l25 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 780 100 0 0 {name=l26 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 820 130 2 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 100 2 0 {name=l28 sig_type=std_logic lab=VDD}
-T {lvt because its source sits near VDD - Vtn and its gate must pull it down at ss_cold} 850 120 0 0 0.2 0.2 {}
+T {lvt because its source sits near VDD - Vtn and its gate must pull it down at ss_cold. The lvt pfet matches worst in the kit and its offset is only divided by the pre-amplifier gain, so W = 6 buys area} 850 120 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 100 0 0 {name=MK2
 L=0.35
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

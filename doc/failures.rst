@@ -21,6 +21,69 @@ Inputs of the logic reversed
   comparator result as its clock. d_cosim maps the first node to the MSB of
   the port, so the input vector is now listed as cmp, rst_n, clk.
 
+Comparator and skew cell
+------------------------
+
+Intermediate pair in series above the latch pfets
+  The first topology put MK1 and MK2 in series above the latch pfets. The
+  decision came out with the wrong sign and the outputs hung near 0.86 V at
+  ss_cold, because coupling from F through MK's gate-drain capacitance
+  outweighed its conduction. The topology was dropped.
+
+Intermediate pair between latch pfet and output
+  With MK between the latch pfet and the output the sign was again reversed
+  at +-1 mV and +-0.1 mV, since coupling and conduction oppose each other
+  there. The comparator now follows the unbalanced-clock paper (Varshney and
+  Nagaria, Sec. 2), with MK discharging the sources of the latch nfets.
+
+Integration longer than the skew delay
+  In the first cut of that form every offset search of comp_offset ended at
+  its +-30 mV limit. T_int was 1.06 ns against a skew delay of 1.25 ns at
+  ss_cold, and the CLK2 tails then pulled the latch sources to ground and cut
+  MK off, so the latch decided on its own mismatch. An lvt input pair, a
+  2 um tail, 2 um latch nfets and 1/0.5 CLK2 tails brought T_int to 0.60 ns
+  at ss_cold.
+
+Noise estimate with no latch gain
+  The first comp_noise held its latch copy at the peak F level with CLK2 low.
+  There MK sits in subthreshold and the latch pfets are nearly off, so the
+  gain from F was 0.43 and fell off above 100 MHz, and the integral to
+  1/(2 T_latch) summed noise where the gain had gone. The bench read 1185,
+  5055, 1535 and 618 uV at tt, ss_cold, ss_hot and ff_hot. It also divided a
+  noise referred to one F node by a gain on the F difference, and took the
+  gain from the F peak although F has collapsed by the CLK2 edge at every
+  corner. The latch part now uses the LP-LN split at the CLK2 edge per mV of
+  input, measures the latch's output noise in two held copies (MK only, and
+  with the CLK2 tails on), and integrates to 10/(2 pi tau) with the latch
+  time constant from the same transient. On the unchanged first cut it reads
+  306, 466, 357 and 412 uV.
+
+Noise bench transient
+  The held copies stopped the transient with "timestep too small" on some
+  runs while they were kept in reset. They are now unpowered during the
+  transient and biased for .noise only.
+
+Offset sigma over 5 mV
+  Each attempt ran comp_offset at tt (signoff sim, schematic), with the
+  number of fixed-seed samples given.
+
+  1. First cut, input pair nfet_01v8_lvt 8/0.5 nf=4: 6.4 mV (8 samples),
+     then 5.60 mV (40 samples).
+  2. MK 4/0.5, M9 and M10 2 um wide, latch nfets L 0.5, pair 16 um, MIM 3x3
+     on F: 10.5 mV (8 samples) and decision 2.47 ns at ss_cold. Larger latch
+     devices loaded the latch nodes, so less of the pre-amplified difference
+     arrived before CLK2. Reverted.
+  3. Pair 16/0.5 nf=8 with latch nfets 4 um and CLK2 tails 2 um: the skew
+     delay rose to 1.81 and 1.93 ns at ss_cold and ss_hot, over the 1.5 ns
+     row, because the wider tails loaded the last skew stage. Dropped.
+  4. Pair 16/0.5 nf=8 with latch nfets 4 um: latch gain at the CLK2 edge 1.48
+     at ss_cold and noise 805 uV there. Dropped.
+  5. Pair 16/0.5 nf=8 alone: 5.27 mV (40 samples). Kept.
+
+  A sensitivity run at tt (10 mV on one gate) gave 10.0 mV of input offset
+  for M1, 2.37 for MK1, 2.57 for M7, 1.43 for M11, 0.31 for M9 and 0.07 for
+  M13, so the latch side now carries most of the remaining variance.
+
 Bootstrap switch
 ----------------
 
@@ -48,14 +111,44 @@ Control nodes over the rails
   SB, SI, MTG's gate and the discharge node overshoot the rails by 0.05 to
   0.13 V at the fast edges of the buf_2 driver, which leaves no room under
   1.95 V at 1.89 V. Larger INV1 and MXP brought boot_stress at ff_hot from
-  2.07 V to 2.00 V. The row (1.95 V) is still missed, and the case stays in
-  ``signoff/pending``.
+  2.07 V to 2.00 V, but these figures came from the faulty bench below.
+
+boot_stress read low
+  At a 50 ps time step ngspice's trapezoidal integration rang at about 40 ps
+  on the control nodes and hid their real overshoot. On the circuit of the
+  previous entry at ff_hot the bench read 2.000 V at 50 ps, 2.053 V at 5 ps,
+  2.055 V at 2 ps and 2.055 V at 1 ps. Gear at 50 ps read 1.940 V, which
+  understates the peak. The bench now caps the step at 2 ps. The converged
+  figures of that circuit were 2.125 V at tt, 2.223 V at ss_cold, 2.165 V at
+  ss_hot and 2.053 V at ff_hot.
 
 MTG and MCT at ss_cold
-  At the end of tracking MTG turns off early at ss_cold, where the pfet
-  threshold is near 1.1 V, while the capacitor's top is still boosted, so
-  MTG and MCT see 2.15 V. Not fixed yet. A pfet in series with MPU, gated by
-  the switch gate, would keep MTG on until the gate has fallen.
+  At the end of tracking MTG turned off early at ss_cold, where the pfet
+  threshold is near 1.1 V, while the capacitor's top was still boosted, so
+  MTG and MCT saw 2.15 V. A wider MCB (attempt 2 below) now grounds the
+  bottom plate fast enough that CT falls with the gate.
+
+Stress over 1.95 V
+  The attempts below ran a copy of the cell at a 5 ps step, each building on
+  the one before unless dropped. Figures are boot_stress vmax_v.
+
+  1. Cascode split in two, MG1 gated by CT and a new MG3 gated by VDD:
+     2.052 V at ff_hot (MG2, kicked by X) and 2.073 V at ss_cold (MG1 and
+     MTG, because the gate fell while CT was still boosted).
+  2. MCB widened to 1 um, then 2 um, so the bottom plate is grounded within
+     about 1 ns and C1 pulls the gate and CT down together: 2.025 V at
+     ff_hot and 1.882 V at ss_cold.
+  3. MIP narrowed to 0.42 um for a slower SB edge: 1.978 V at ff_hot (MPD
+     and MK, P kicked above VDD).
+  4. INV2 at L 0.35 um: 2.134 V from SI undershoot. Dropped.
+  5. MG1 regular and MG3 lvt: 1.978 V, MG3 no longer the worst.
+  6. MIN narrowed to 0.42 um: 1.971 V at ff_hot, 1.826 V at ss_cold.
+  7. MIP2 at L 0.3 um and MXP at 0.42 um: 2.016 and 2.026 V. Dropped.
+  8. 8 fF MIM from P to VDD (C5): 1.960 V.
+  9. 8 fF MIM on X (C6) and on SI (C7): 1.936 V at ff_hot.
+
+  Through signoff at a 2 ps step the final cell reads 1.842, 1.805, 1.756
+  and 1.936 V at tt, ss_cold, ss_hot and ff_hot, and the row is met.
 
 Capacitor array and switch
 --------------------------

@@ -39,4 +39,14 @@ xsample_buffer SAMPLE_IN VSS VSS VDD VDD SAMPLE sky130_fd_sc_hd__buf_2
 xenable_buffer CMP_EN_IN VSS VSS VDD VDD CMP_EN sky130_fd_sc_hd__buf_1
 xclock_gate CLK CMP_EN VSS VSS VDD VDD CLK_GATED sky130_fd_sc_hd__and2_1
 xclock_buffer CLK_GATED VSS VSS VDD VDD CLK1 sky130_fd_sc_hd__clkbuf_4
+
+* WIRE ESTIMATES
+* Routes between blocks until the top level is drawn, at about 0.1 fF/um of
+* met2 over the lengths of a 150 um by 200 um floorplan.
+cwire_clk1 CLK1 VSS 15f
+cwire_clk2 CLK2 VSS 3f
+cwire_sample SAMPLE VSS 20f
+cwire_outp OUTP VSS 2f
+cwire_outn OUTN VSS 2f
+cwire_cmp CMP VSS 10f
 .ends sar_core
