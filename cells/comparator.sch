@@ -111,7 +111,7 @@ C {lab_pin.sym} 270 220 2 0 {name=l21 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 230 250 0 0 {name=l22 sig_type=std_logic lab=CLK1}
 C {lab_pin.sym} 270 280 2 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 270 250 2 0 {name=l24 sig_type=std_logic lab=VSS}
-T {tail sets the F slope. W = 1.5 lowers the pair overdrive, so more gain reaches MK before F collapses, with T_int 0.66 ns at ss_cold against 1.25 ns of skew} 300 270 0 0 0.2 0.2 {}
+T {tail sets the F slope. W = 1.5 lowers the pair overdrive, so more gain reaches MK before F collapses, with T_int 0.69 ns at ss_cold against 1.25 ns of skew} 300 270 0 0 0.2 0.2 {}
 
 T {INTERMEDIATE PAIR} 800 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 100 0 0 {name=MK1

@@ -123,11 +123,11 @@ part is not built yet, the row says so and names the entry of
        last sample, and no row measured it.
      - blocks a row
      - The boosted gate rises through a weak device (MI), so the top plate
-       follows it. boot_stress reports the largest terminal-pair voltage of
-       every device with full-scale steps both ways.
-     - boot_stress row at ff_hot. The sampling switch itself now sees at
-       most 1.79 V, but helper devices of the cell still see up to 2.00 V
-       at ff_hot, so the row is open (``nemra_sar:spec:boot_stress``).
+       follows it, and the gate discharge is split over two cascodes.
+       boot_stress reports the largest terminal-pair voltage of every device
+       with full-scale steps both ways, at a 2 ps step.
+     - boot_stress row at ff_hot (1.936 V). Runs of the same bench at the
+       other corners, outside CI, gave at most 1.842 V.
    * - DR14
      - The offset and decision-time rows are labelled extracted but are
        judged in the models configuration on the schematic, so wiring that

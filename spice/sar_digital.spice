@@ -14,7 +14,7 @@ alogic [d_cmp d_rst_n d_clk]
 .model sar_logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"] delay=100p
 
 * OUTPUT BRIDGES
-* The edges stand for a small logic output cell; the analog loads are the
+* The edges stand for a small logic output cell. The analog loads are the
 * cdac_switch input inverters and the kit buffers in sar_core.
 aoutput [d_dnp8 d_dnp7 d_dnp6 d_dnp5 d_dnp4 d_dnp3 d_dnp2 d_dnp1 d_dnp0 d_upp8 d_upp7 d_upp6 d_upp5
 + d_upp4 d_upp3 d_upp2 d_upp1 d_upp0 d_dnn8 d_dnn7 d_dnn6 d_dnn5 d_dnn4 d_dnn3 d_dnn2 d_dnn1 d_dnn0
