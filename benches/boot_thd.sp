@@ -29,16 +29,21 @@ CLN voutn vcm 2.9p
 
 .control
 save v(voutp) v(voutn)
+
+* The step is held to 100 ps because the turn-off instant of each switch sets
+* the held value. At tt, 50 ps moves worst_harmonic_dbc by 0.03 dB, while a
+* 1 ns step moved it by 0.8 dB.
 tran 1n 66.01u 0 100p
 
 * HELD SAMPLES
-* VOUTP - VOUTN is read 555 ns after each end of tracking (1.0 us into every
-* period), on a 1 ns grid made by linearize. The first two conversions are
-* skipped because they start on a bootstrap capacitor still charging from the
-* supply ramp. scripts/boot_thd.tcl takes the 64-point DFT of the record and
-* reports the power of harmonics 2 to 5, each folded into 0 to 0.5 MS/s,
-* relative to the fundamental (thd_dbc), the largest of them alone
-* (worst_harmonic_dbc) and the fundamental over all other non-DC bins (sinad_db).
+* VOUTP - VOUTN is read 555 ns after each end of tracking, 135 ns before the
+* next tracking starts, on a 1 ns grid made by linearize. The first two
+* conversions are skipped because they start on a bootstrap capacitor still
+* charging from the supply ramp. scripts/boot_thd.tcl takes the 64-point DFT
+* of the record and reports the power of harmonics 2 to 5, each folded into
+* 0 to 0.5 MS/s, relative to the fundamental (thd_dbc), the largest of them
+* alone (worst_harmonic_dbc) and the fundamental over all other non-DC bins
+* (sinad_db).
 linearize v(voutp) v(voutn)
 let held = vector(64)
 let sample_time = vector(64)
@@ -51,8 +56,5 @@ while k lt 64
 end
 setscale sample_time
 wrdata boot_thd_record.txt held
-
-let swing = vecmax(held) - vecmin(held)
-echo "held_swing_v = $&swing"
 .endc
 .end

@@ -78,11 +78,38 @@ Offset sigma over 5 mV
      row, because the wider tails loaded the last skew stage. Dropped.
   4. Pair 16/0.5 nf=8 with latch nfets 4 um: latch gain at the CLK2 edge 1.48
      at ss_cold and noise 805 uV there. Dropped.
-  5. Pair 16/0.5 nf=8 alone: 5.27 mV (40 samples). Kept.
+  5. Pair 16/0.5 nf=8 alone: 5.27 mV (40 samples). Kept until attempt 8.
 
   A sensitivity run at tt (10 mV on one gate) gave 10.0 mV of input offset
   for M1, 2.37 for MK1, 2.57 for M7, 1.43 for M11, 0.31 for M9 and 0.07 for
-  M13, so the latch side now carries most of the remaining variance.
+  M13. Weighted by the kit's mismatch coefficients, MK1 and MK2 (lvt pfets,
+  the worst-matched devices of the kit) carried about 5 mV and the pair
+  2.7 mV. F fell to ground within 0.5 ns of CLK1 because the pair ran at high
+  overdrive, so the pre-amplified difference was lost before the latch took
+  it and the gain that divides MK's offset was only about 3.6.
+
+  The next attempts were screened with fixed gate shifts at tt in scratch
+  decks, then confirmed with comp_offset.
+
+  6. Tail M5 1/0.15: MK's share fell but the split at the CLK2 edge fell
+     from 18.8 to 7.5 mV, so the CLK2 tails took over (estimate 4.3 mV).
+     With the tails at 2/1 to match, the skew delay rose to 2.06 ns at tt.
+     Dropped.
+  7. Tail M5 1/0.15, MK 6/0.35, pair 24/0.5 nf=12: the split at the CLK2
+     edge turned negative at ss_cold (-1.6 mV), so the latch would no longer
+     see the pre-amplified sign in time. Dropped.
+  8. Tail M5 1.5/0.15, MK 6/0.35, pair 24/0.5 nf=12: 2.50 mV (16 samples)
+     and 2.80 mV (40 samples), with the split at the CLK2 edge 3.1 mV per mV
+     at ss_cold. Kept. The row (5 mV) and the stretch row (3 mV) are met.
+
+Noise figure lost at ff_hot
+  With the larger gain of attempt 8 the latch split was already 93 mV at the
+  CLK2 edge at ff_hot, past the VDD/32 level where comp_noise starts its
+  measure of the latch time constant, so the run gave no figure. In that
+  case only, the transient is now repeated at 0.1 mV input to measure the
+  time constant (75 ps, with the split linear at 9.3 mV). The gain still
+  comes from the 1 mV run, and the figure is still void if the split is past
+  VDD/32 even then.
 
 Bootstrap switch
 ----------------
