@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice)
 RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
-.PHONY: all netlists logic test check plots clean
+.PHONY: all netlists logic test check plots crossings clean
 all: netlists logic
 
 netlists: $(NETLISTS)
@@ -38,6 +38,19 @@ check: test
 	done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# Each block's shortest bench at the crossings of process against passives,
+# outside CI. The results are recorded in doc/crossings.rst.
+CROSSING_BENCHES := comp_delay skew_delay cdac_settle boot_ron
+CROSSING_CORNERS := ss_cold_passives_low ff_hot_low_supply_passives_high
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@status=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner \
+	    --out $(BUILD)/signoff/crossings.$$bench.$$corner > $(BUILD)/crossings/$$bench.$$corner.txt 2>&1 || status=1; \
+	  cat $(BUILD)/crossings/$$bench.$$corner.txt; \
+	done; done; exit $$status
 
 # Plots for the docs, outside CI. They need gnuplot (Debian gnuplot-nox).
 plots: all

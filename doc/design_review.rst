@@ -57,7 +57,7 @@ part is not built yet, the row says so and names the entry of
      - Starving gates at the rails or one nfet diode through res_high_po
        with a pfet mirror. The stacked branch is not used.
      - skew_delay rows (delay 0.5 to 1.5 ns, margin over T_int) at every
-       corner. The crossings runs are not done yet (``crossings``).
+       corner and at the crossings (doc/crossings.rst).
    * - DR5
      - With its n-well at VDD, the VREFP pfet barely conducts at ss_cold.
      - blocks a row
@@ -84,10 +84,11 @@ part is not built yet, the row says so and names the entry of
      - degrades margin
      - Reset holds sample low with the plates at VCM, and rst_n is released
        through two flops, so the first conversion has a full tracking phase.
-     - dc_codes converts from reset, and boot_ron reads the bootstrap
-       voltage at the first tracking phase after a supply ramp. The
-       power_up row and the Icarus reset test are not built yet
-       (``power-up``, ``nemra_sar:spec:logic_reset``).
+     - power_up row at ss_cold and ff_hot (supply ramp from 0 V, reset
+       released two cycles after the clock starts, first code equal to the
+       second), and boot_ron reads the bootstrap voltage at the first
+       tracking phase after a supply ramp. The Icarus reset test is not
+       built yet (``nemra_sar:spec:logic_reset``).
    * - DR9
      - up and dn of one group raised together join VREFP to VREFN, and
        every row still passes while the references burn about 20 uW.
@@ -101,14 +102,18 @@ part is not built yet, the row says so and names the entry of
      - degrades margin
      - A make target runs each block's shortest bench at the crossings and
        records the results.
-     - Not covered yet (``crossings`` in pending).
+     - ``make crossings`` runs comp_delay, skew_delay, cdac_settle and
+       boot_ron at both crossings, outside CI, and doc/crossings.rst records
+       the results.
    * - DR11
      - The tracking budget left out the VCM path, so tracking settled in
        about 57 ns.
      - degrades margin
      - Tracking budget (200 ohm + Ron) C_total + R_vcm C_group, VCM path
        sized for both.
-     - The tracking bench is not built yet (``tracking`` in pending).
+     - tracking row at every corner: sar_core tracks a 2.4 V differential
+       step through 200 ohm with every plate on the VCM path, and the time to
+       0.1 LSB must stay under 280 ns.
    * - DR12
      - A drawn block's analog configuration with no locked limits of its
        own name lets its row be eased.
