@@ -77,12 +77,16 @@ C {lab_pin.sym} 1620 30 0 1 {name=lMTGb lab=G}
 C {lab_pin.sym} 1620 0 0 1 {name=lMTGk lab=CT}
 T {passes C1 to the gate; sees -Vb,
 so no lvt needed; well on CT} 1670 -40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MPU W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MPU W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=lMPUt lab=VDD}
 C {lab_pin.sym} 1580 200 0 0 {name=lMPUg lab=SI}
 C {lab_pin.sym} 1620 230 0 1 {name=lMPUb lab=P}
 C {lab_pin.sym} 1620 200 0 1 {name=lMPUk lab=VDD}
-T {minimum: turns MTG off in hold} 1670 160 0 0 0.25 0.25 {}
+T {turns MTG off in hold. 1 um, so it
+overrides MPD once CB is grounded and
+the gate leaves C1 at the same time for
+every input. At 0.42 um a low input held
+the gate on C1 for up to 2.6 ns more} 1670 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MPD W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=lMPDt lab=P}
 C {lab_pin.sym} 1980 0 0 0 {name=lMPDg lab=G}

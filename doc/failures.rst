@@ -177,6 +177,31 @@ Stress over 1.95 V
   Through signoff at a 2 ps step the final cell reads 1.842, 1.805, 1.756
   and 1.936 V at tt, ss_cold, ss_hot and ff_hot, and the row is met.
 
+Sampled distortion at ss_hot
+  The first boot_thd run (bin 31 of 64 at 1 MS/s, -1 dBFS) read -66.58 dBc
+  at ss_hot against -70 dBc, with the 3rd harmonic worst at every corner
+  (-70.14, -73.97 and -70.21 dBc at tt, ss_cold and ff_hot). At 15.6 kHz the
+  same bench read -81.6 dBc, so the error grew with input slope. The
+  turn-off instant moved with VIN: at ss_hot the gate reached VIN + 0.6 V
+  2.73 ns after SAMPLE fell at 0.3 V and 0.96 ns at 1.5 V. Once CB was
+  grounded, MPD still held P low against the minimum-size MPU, so MTG kept
+  the gate on C1 and the current-limited discharge stack had to pull down
+  all of C1 at low inputs. The attempts were screened in plain ngspice with
+  signoff's decks and corner headers.
+
+  1. MPD at L 1 um: -82.99 dBc at ss_hot, stress unchanged. Dropped, less
+     margin than attempt 2 and a slower path from CB to P while tracking.
+  2. MPU widened from 0.42 to 1 um: -85.29 dBc at ss_hot. Kept. P now rises
+     as soon as SI falls, so MTG releases the gate right after CB is
+     grounded for every input.
+  3. MPD at L 1 um with MG2 at 1 um: -89.06 dBc, but boot_stress rose to
+     1.945 V at ff_hot. Dropped.
+  4. MPD at L 1 um with MPU at 1 um: -84.84 dBc. Dropped, no gain over 2.
+
+  Through signoff the kept cell reads -87.49, -86.95, -85.53 and -87.74 dBc
+  at tt, ss_cold, ss_hot and ff_hot, and boot_stress and boot_ron are
+  unchanged.
+
 Capacitor array and switch
 --------------------------
 
