@@ -44,7 +44,47 @@ ngspice through d_cosim with Icarus.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/nemra_sar.toml`
+on the sources of commit 10726d6, simulated from the schematics (no block is
+drawn yet, so nothing is extracted and the comparator rows that the
+specification asks for after extraction are met on the schematic only). The
+real-number model is not built, so no figure comes from it yet.
+doc/results.rst gives every corner.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Comparator offset sigma, 40 fixed-seed samples | at most 5 mV (stretch 3) | 2.80 mV | tt |
+| Comparator decision time at 1 mV | at most 4 ns | 2.18 ns | ss_cold |
+| Comparator input-referred noise, estimate from .noise | at most 600 uV (stretch 400) | 442 uV | ss_cold |
+| Gain error of the eight-input fit | within ±10% | 3.89% at tt, 4.80% worst | ff_hot |
+| Largest code error from the straight-line fit | at most 1 LSB at tt, 2 LSB at every corner | 0.39 LSB at tt, 0.43 LSB worst | ss_hot |
+| Power at 1 MS/s with reference current, without logic | at most 120 uW | 12.0 uW | tt |
+| SNDR, near-Nyquist sine (model) | at least 55 dB | not measured, model not built | |
+| Model against transistor codes | at most 1 LSB | not measured, model not built | |
+| Logic bench and reset test, OpenROAD flow | 0 failures, 0 unknowns, no violation or negative slack | not built | |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Skew cell delay CLK1 to CLK2 | 0.5 to 1.5 ns | 0.78 to 1.33 ns | ff_hot, ss_hot |
+| Skew delay less the integration time | at least 0 ns | 0.50 ns | ff_hot |
+| 256-unit group settling to 0.25 LSB | at most 25 ns | 11.0 ns | ss_hot |
+| Tracking to 0.1 LSB after a 2.4 V step | at most 280 ns | 95 ns | ss_hot |
+| First code after a supply ramp less the second | 0 LSB | 0 LSB | ss_cold, ff_hot |
+| Bootstrap switch on-resistance | at most 500 ohm | 195 ohm | ss_hot |
+| Largest terminal-pair voltage in the bootstrap switch | at most 1.95 V | 1.936 V | ff_hot |
+| Worst harmonic of the sampled sine, -1 dBFS | at most -70 dBc | -85.5 dBc | ss_hot |
+
+The last run ended `SIGNOFF OPEN`: everything that failed is a part not
+built yet and stands in `signoff/pending`, which CI prints.
+
+![Top plates through the first two conversions at tt](doc/plots/conversion_tt.png)
+
+The plot is made by `make plots` from the dc_codes bench at tt (schematic)
+on the same sources. Both top plates track their inputs, then step towards
+the 0.9 V common mode as each group moves, and return to the sampled values
+when the plates go back to VCM before the next tracking phase.
 
 ## Use
 
