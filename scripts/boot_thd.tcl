@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] post_input.tcl]
+
 namespace eval boot_thd {
     variable least_samples 16
     variable orders {2 3 4 5}
@@ -153,14 +155,7 @@ proc boot_thd::analyze {values} {
 }
 
 proc boot_thd::main {argv} {
-    global env
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) boot_thd_record.txt]
-    } else {
-        error "boot_thd: give the record, or run under signoff with SIGNOFF_DIR set"
-    }
+    set path [post_input::path $argv boot_thd_record.txt boot_thd]
     set figures [analyze [read_record $path]]
     foreach name {thd_dbc worst_harmonic_dbc sinad_db} {
         puts [format "%s = %.2f" $name [dict get $figures $name]]

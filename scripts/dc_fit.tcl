@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] post_input.tcl]
+
 namespace eval dc_fit {
     variable inputs 8
     variable full_scale_mv 2400.0
@@ -86,14 +88,7 @@ proc dc_fit::fit {inputs codes} {
 }
 
 proc dc_fit::main {argv} {
-    global env
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) run.log]
-    } else {
-        error "dc_fit: give the bench log, or run under signoff with SIGNOFF_DIR set"
-    }
+    set path [post_input::path $argv run.log dc_fit]
     set data [read_log $path]
     set figures [fit [dict get $data inputs] [dict get $data codes]]
     foreach name {fit_error_lsb gain_error_pct offset_lsb} {
