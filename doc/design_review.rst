@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it
-and were given only the requirements and the plan. They worked concrete
-cases through it and reported only faults that they could show. A second
-review of the plan later added DR13 to DR16. The table keeps each failing
-case, its severity, the fix, and the run or test that covers it. Where a
-part is not built yet, the row says so and names the entry of
+Before design work the plan was checked against the requirements alone, by
+working concrete cases through it, and only faults that could be shown were
+kept. A second check of the plan later added DR13 to DR16. The table keeps
+each failing case, its severity, the fix, and the run or test that covers
+it. Where a part is not built yet, the row says so and names the entry of
 ``signoff/pending`` that holds it.
 
 .. list-table::
