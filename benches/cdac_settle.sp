@@ -20,9 +20,13 @@ xdndrv dnbar 0 0 vdd vdd dn8 sky130_fd_sc_hd__inv_2
 * ARRAY UNDER TEST
 xcdac vdd 0 vrefp vcm 0 top up8 0 0 0 0 0 0 0 0 dn8 0 0 0 0 0 0 0 0 cdac
 
-* Estimate of the rest of the top-plate load: comparator input pair (about 5 fF)
-* and the off sampling switch (about 15 fF).
-ctopload top 0 20f
+* TOP-PLATE LOAD
+* The off sampling switch and the comparator in reset, as in sar_core.
+vinput input_source 0 0.9
+rinput input_source input 200
+vlow low 0 0
+xsample vdd 0 low input top bootstrap_switch
+xcomparator vdd 0 low low top input outp outn comparator
 
 * The top plate floats after sampling, so it starts from the input common mode by .ic.
 .ic v(top)=0.9
@@ -73,7 +77,7 @@ else
 end
 if upgood * dngood
   let settle_ns = settle_up_ns
-  if settle_dn_ns > settle_up_ns
+  if settle_dn_ns gt settle_up_ns
     let settle_ns = settle_dn_ns
   end
   print settle_ns

@@ -29,8 +29,8 @@ schematic.
      - 0.58
    * - cdac_settle settle_ns
      - at most 25 ns
-     - 6.68
-     - 8.80
+     - 6.72
+     - 8.86
    * - boot_ron ron_max_ohm
      - at most 500 ohm
      - 152.6
@@ -42,5 +42,7 @@ the rails, so its delay at the first crossing equals that at ss_cold. The
 comparator, skew and array runs were made on the comparator of commit
 "Comparator offset: wider input pair and intermediate pair, slower tail", and
 the boot_ron runs on the bootstrap switch with the stronger MPU. The
+cdac_settle runs were made with the top plate loaded by the off sampling
+switch and the comparator. The
 comparator's offset and noise benches and the whole-converter benches were
 not run at the crossings.

@@ -16,12 +16,7 @@ proc boot_thd::finite {text} {
 
 proc boot_thd::read_record {path} {
     variable least_samples
-    if {![file readable $path]} {
-        error "boot_thd: no record at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [post_input::read $path boot_thd {record}]
 
     set times {}
     set values {}

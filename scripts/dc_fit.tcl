@@ -9,12 +9,7 @@ namespace eval dc_fit {
 proc dc_fit::read_log {path} {
     variable inputs
     variable code_count
-    if {![file readable $path]} {
-        error "dc_fit: no bench log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [post_input::read $path dc_fit {bench log}]
 
     set found [dict create]
     foreach line [split $text \n] {

@@ -12,3 +12,13 @@ proc post_input::path {argv name tool} {
     }
     error "$tool: give the input file, or run under signoff with SIGNOFF_DIR set"
 }
+
+proc post_input::read {path tool what} {
+    if {![file readable $path]} {
+        error "$tool: no $what at $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
