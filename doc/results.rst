@@ -2,8 +2,8 @@ Results
 =======
 
 The figures come from one run of ``signoff run signoff/nemra_sar.toml`` on
-the sources of commit 10726d6 (build/signoff/nemra_sar/spec/values.csv of
-that run). Every block was simulated from its schematic with estimated wire
+the sources of commit 30154a2 in a clean clone, as CI runs it
+(build/signoff/nemra_sar/spec/values.csv of that run). Every block was simulated from its schematic with estimated wire
 loads. Nothing is drawn or extracted yet, and the real-number model is not
 built, so no figure here is extracted or from the model.
 
@@ -89,7 +89,7 @@ Blocks
      - 0.50
    * - cdac_settle settle_ns
      -
-     - 10.0
+     - 10.04
      - 11.0
      -
    * - tracking tracking_ns

@@ -45,7 +45,7 @@ ngspice through d_cosim with Icarus.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/nemra_sar.toml`
-on the sources of commit 10726d6, simulated from the schematics (no block is
+on the sources of commit 30154a2 (a clean clone, as CI runs it), simulated from the schematics (no block is
 drawn yet, so nothing is extracted and the comparator rows that the
 specification asks for after extraction are met on the schematic only). The
 real-number model is not built, so no figure comes from it yet.
