@@ -48,8 +48,9 @@ is the attenuation of the array steps by the parasitic capacitance on the
 top plates (about 3% of the array), which the straight-line fit removes.
 
 power_up gives the same code for the first and second conversion after a
-supply ramp (709 at ss_cold and 712 at ff_hot, signoff sim runs of the same
-sources).
+supply ramp at ss_cold and ff_hot in the same run. The codes themselves
+(709 and 712) were read from signoff sim runs at commit bb3c2a8, before the
+last change to the bootstrap switch.
 
 Blocks
 ------
