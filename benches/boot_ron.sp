@@ -1,4 +1,6 @@
 bootstrap switch on-resistance over the input range, tracking transient from power-up
+.include spice/sar_core.spice
+.include spice/cdac.spice
 
 * SUPPLY AND CLOCK
 * The supply ramps from 0 V and SAMPLE stays low for 125 ns after it, as in reset,
@@ -7,8 +9,6 @@ VDD vdd 0 PWL(0 0 10n {vdd})
 VCM vcm 0 {vcm}
 VCK ck 0 PULSE(0 {vdd} 135n 1n 1n 309n 1000n)
 RCK ck ckb 50
-XBUF ckb 0 0 vdd vdd samp sky130_fd_sc_hd__buf_2
-
 * INPUTS
 * Thirteen levels 0.1 V apart, one per conversion, set during hold. Each level
 * starts 10 mV low and steps 20 mV up 210 ns into tracking.
@@ -29,37 +29,37 @@ VSN srcn 0 PWL(0 1.49 0.345u 1.49 0.3451u 1.51 0.6u 1.51 0.601u 1.39 1.345u 1.39
 RSP srcp vinp 200
 RSN srcn vinn 200
 
-* SWITCHES
-XP vdd 0 samp vinp voutp bootstrap_switch
-XN vdd 0 samp vinn voutn bootstrap_switch
-
-* FEEDTHROUGH DUMMIES
-XDP vinn 0 voutp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625
-XDN vinp 0 voutn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625
-
-* ARRAY STAND-IN
-* Zero-volt sources sense the charging current of each array.
-VAP voutp toplp 0
-VAN voutn topln 0
-CLP toplp vcm 2.9p
-CLN topln vcm 2.9p
+* CONVERTER AS THE LOAD
+* Both switches sample onto the real arrays with every plate on VCM, and the
+* comparator stays in reset with its clock gated off.
+VREFP vrefp 0 {vref}
+XCORE vdd 0 vrefp vcm 0 vinp vinn 0 ckb 0
++ 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0
++ cmp sar_core
 
 .control
-save v(vinp) v(voutp) v(vinn) v(voutn) i(vap) i(van) v(xp.ct) v(xp.cb) v(xn.ct) v(xn.cb)
+save v(srcp) v(srcn) v(vinp) v(vinn) v(xcore.topp) v(xcore.topn)
++ v(xcore.xsample_p.ct) v(xcore.xsample_p.cb) v(xcore.xsample_n.ct) v(xcore.xsample_n.cb)
 tran 100p 12.8u
 
 * ON-RESISTANCE 1 NS AFTER EACH STEP
 * Drain-source voltage over the current into the array, a few mV across the
-* channel. Both sides cover the range, in opposite order.
+* channel. The current is read on the 200 ohm source resistor, since the
+* switch is the only path from VINP. Both sides cover the range, in opposite
+* order.
 let ron_max = 0
 let ron_min = 1e9
 let k = 0
 while k < 13
   let tm = k*1e-6 + 346.1e-9
   foreach side p n
+    meas tran vsrc find v(src{$side}) at=$&tm
     meas tran vd find v(vin{$side}) at=$&tm
-    meas tran vs find v(vout{$side}) at=$&tm
-    meas tran id find i(va{$side}) at=$&tm
+    meas tran vs find v(xcore.top{$side}) at=$&tm
+    let id = (vsrc - vd)/200
     if abs(id) < 1e-6
       echo "boot_ron: no charging current at $&tm s"
       quit 1
@@ -82,8 +82,8 @@ let k = 0
 while k < 13
   let tm = k*1e-6 + 135e-9
   foreach side p n
-    meas tran top find v(x{$side}.ct) at=$&tm
-    meas tran bottom find v(x{$side}.cb) at=$&tm
+    meas tran top find v(xcore.xsample_{$side}.ct) at=$&tm
+    meas tran bottom find v(xcore.xsample_{$side}.cb) at=$&tm
     if top - bottom < vboot_min
       let vboot_min = top - bottom
     end

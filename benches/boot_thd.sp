@@ -1,11 +1,12 @@
 bootstrap switch distortion, sampled differential sine near Nyquist at -1 dBFS
+.include spice/sar_core.spice
+.include spice/cdac.spice
 
 * SUPPLY AND CLOCK
 VDD vdd 0 PWL(0 0 10n {vdd})
 VCM vcm 0 {vcm}
 VCK ck 0 PULSE(0 {vdd} 135n 1n 1n 309n 1000n)
 RCK ck ckb 50
-XBUF ckb 0 0 vdd vdd samp sky130_fd_sc_hd__buf_2
 
 * INPUTS
 * 0.535 V peak on each side around 0.9 V is 1.07 V peak differential (-1 dBFS).
@@ -15,28 +16,27 @@ VSN srcn 0 SIN(0.9 -0.535 484.375k)
 RSP srcp vinp 200
 RSN srcn vinn 200
 
-* SWITCHES
-XP vdd 0 samp vinp voutp bootstrap_switch
-XN vdd 0 samp vinn voutn bootstrap_switch
-
-* FEEDTHROUGH DUMMIES
-XDP vinn 0 voutp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625
-XDN vinp 0 voutn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625
-
-* ARRAY STAND-IN
-CLP voutp vcm 2.9p
-CLN voutn vcm 2.9p
+* CONVERTER AS THE LOAD
+* Both switches sample onto the real arrays with every plate on VCM, and the
+* comparator stays in reset with its clock gated off.
+VREFP vrefp 0 {vref}
+XCORE vdd 0 vrefp vcm 0 vinp vinn 0 ckb 0
++ 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0
++ cmp sar_core
 
 .control
-save v(voutp) v(voutn)
+save v(xcore.topp) v(xcore.topn)
 
-* The step is held to 100 ps because the turn-off instant of each switch sets
-* the held value. At tt, 50 ps moves worst_harmonic_dbc by 0.03 dB, while a
-* 1 ns step moved it by 0.8 dB.
-tran 1n 66.01u 0 100p
+* The step is held to 1 ns. With the converter as the load a 100 ps step
+* takes about 40 minutes a corner. At tt it read -88.5 dBc against -85.6 dBc
+* at 1 ns, so the coarser step errs on the pessimistic side.
+tran 1n 66.01u 0 1n
 
 * HELD SAMPLES
-* VOUTP - VOUTN is read 555 ns after each end of tracking, 135 ns before the
+* TOPP - TOPN is read 555 ns after each end of tracking, 135 ns before the
 * next tracking starts, on a 1 ns grid made by linearize. The first two
 * conversions are skipped because they start on a bootstrap capacitor still
 * charging from the supply ramp. scripts/boot_thd.tcl takes the 64-point DFT
@@ -44,13 +44,13 @@ tran 1n 66.01u 0 100p
 * 0 to 0.5 MS/s, relative to the fundamental (thd_dbc), the largest of them
 * alone (worst_harmonic_dbc) and the fundamental over all other non-DC bins
 * (sinad_db).
-linearize v(voutp) v(voutn)
+linearize v(xcore.topp) v(xcore.topn)
 let held = vector(64)
 let sample_time = vector(64)
 let k = 0
 while k lt 64
   let index = 3000 + 1000*k
-  let held[k] = v(voutp)[index] - v(voutn)[index]
+  let held[k] = v(xcore.topp)[index] - v(xcore.topn)[index]
   let sample_time[k] = time[index]
   let k = k + 1
 end

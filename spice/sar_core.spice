@@ -44,7 +44,7 @@ xclock_buffer CLK_GATED VSS VSS VDD VDD CLK1 sky130_fd_sc_hd__clkbuf_4
 * Routes between blocks until the top level is drawn, at about 0.1 fF/um of
 * met2 over the lengths of a 150 um by 200 um floorplan.
 cwire_clk1 CLK1 VSS 15f
-cwire_clk2 CLK2 VSS 3f
+cwire_clk2 CLK2 VSS 4f
 cwire_sample SAMPLE VSS 20f
 cwire_outp OUTP VSS 2f
 cwire_outn OUTN VSS 2f
