@@ -52,10 +52,10 @@ C {lab_pin.sym} 380 -100 0 0 {name=l6 sig_type=std_logic lab=CLK1}
 C {lab_pin.sym} 420 -70 2 0 {name=l7 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 420 -100 2 0 {name=l8 sig_type=std_logic lab=VDD}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 0 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 0 0 0 {name=C1 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 250 -30 2 0 {name=l9 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 250 30 2 0 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 0 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 0 0 0 {name=C2 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 550 -30 2 0 {name=l11 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 550 30 2 0 {name=l12 sig_type=std_logic lab=VSS}
 T {32 fF MIM, with the pair drains and MK gates it sets the noise and T_int} 260 40 0 0 0.2 0.2 {}
@@ -426,18 +426,3 @@ C {lab_pin.sym} 2420 320 2 0 {name=l93 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2380 350 0 0 {name=l94 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 2420 380 2 0 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 350 2 0 {name=l96 sig_type=std_logic lab=VSS}
-
-T {WIRE ESTIMATES} 800 300 0 0 0.3 0.3 {}
-C {devices/capa.sym} 800 400 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 800 370 2 0 {name=l97 sig_type=std_logic lab=LP}
-C {lab_pin.sym} 800 430 2 0 {name=l98 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 950 400 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 950 370 2 0 {name=l99 sig_type=std_logic lab=LN}
-C {lab_pin.sym} 950 430 2 0 {name=l100 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1100 400 0 0 {name=C5 m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1100 370 2 0 {name=l101 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 1100 430 2 0 {name=l102 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1250 400 0 0 {name=C6 m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1250 370 2 0 {name=l103 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 1250 430 2 0 {name=l104 sig_type=std_logic lab=VSS}
-T {wire estimates until the cell is drawn} 800 450 0 0 0.2 0.2 {}
