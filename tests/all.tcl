@@ -1,4 +1,16 @@
 package require tcltest 2
+
+# Failed cases are noted by name, to be held against the listed misses.
+set failed_names {}
+rename tcltest::test tcltest::run_test
+proc tcltest::test {name args} {
+    set before $tcltest::numTests(Failed)
+    uplevel 1 [list tcltest::run_test $name {*}$args]
+    if {$tcltest::numTests(Failed) > $before} {
+        lappend ::failed_names $name
+    }
+}
+
 namespace import tcltest::*
 
 # Test files run in this interpreter, and the last call of the hook holds the totals.
@@ -9,8 +21,42 @@ proc tcltest::cleanupTestsHook {} {
     set ::passed $tcltest::numTests(Passed)
     set ::failures $tcltest::numTests(Failed)
 }
+
+# LISTED MISSES
+# A case that fails for a known reason stays in and still runs. It is named in
+# tests/listed_misses with its reason, and only an unlisted failure fails the run.
+set listed [dict create]
+set channel [open [file join [configure -testdir] listed_misses]]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^\s*(#|$)} $line]} {
+        continue
+    }
+    if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
+        puts "tests: unreadable line in tests/listed_misses: $line"
+        exit 1
+    }
+    dict set listed $name $reason
+}
+close $channel
+
 runAllTests
-puts "tests: $passed passed, $failures failed"
-if {$failures > 0 || $passed == 0} {
+
+set misses 0
+set unlisted {}
+foreach name $failed_names {
+    if {[dict exists $listed $name]} {
+        incr misses
+        puts "tests: listed miss $name: [dict get $listed $name]"
+    } else {
+        lappend unlisted $name
+    }
+}
+foreach name [dict keys $listed] {
+    if {$name ni $failed_names} {
+        puts "tests: listed miss $name did not fail in this run"
+    }
+}
+puts "tests: $passed passed, $failures failed ($misses listed misses)"
+if {[llength $unlisted] > 0 || $failures != [llength $failed_names] || $passed == 0} {
     exit 1
 }
