@@ -3,7 +3,8 @@ Design review
 
 Before design work the plan was checked against the requirements alone, by
 working concrete cases through it, and only faults that could be shown were
-kept. A second check of the plan later added DR13 to DR16. The table keeps
+kept. A second check of the plan later added DR13 to DR16, and the check
+of the first landing and of the updated plan added DR17 to DR25. The table keeps
 each failing case, its severity, the fix, and the run or test that covers
 it. Where a part is not built yet, the row says so and names the entry of
 ``signoff/pending`` that holds it.
@@ -28,7 +29,8 @@ it. Where a part is not built yet, the row says so and names the entry of
        unsettled decision.
      - comp_delay at every corner (decision_time row at ss_cold). The bench
        cases at 0 mV, with the intermediate pair cut and with the outputs
-       swapped are not built yet (``comp_delay-cases`` in pending).
+       swapped give no figure, and 0.1 mV reads longer than 1 mV
+       (tests/comp_delay.test).
    * - DR2
      - With CLK1 high, F+ and F- have no DC path, so a plain ``.noise`` has
        no operating point, and a pre-amplifier-only figure leaves out the
@@ -38,9 +40,10 @@ it. Where a part is not built yet, the row says so and names the entry of
        bench bias, integrates to 1/(2 T_int) with T_int from a transient at
        the same corner, refers to the input and adds the latch's noise
        divided by the pre-amplifier gain. Both parts are printed.
-     - comp_noise at every corner. The known-answer stage and the planted
-       half-width latch come with the comparator fault
-       (``fault-comparator`` in pending).
+     - comp_noise at every corner, rebuilt as the time-varying estimate of
+       DR25. Its tests (tests/comp_noise.test) include the kT/C of a switched
+       capacitor and the C_F-doubling case, which is a listed miss
+       (``comp_noise-cases`` in pending).
    * - DR3
      - Noise is worst at ff_hot, so a comparator sized for 400 uV at
        ss_cold reads 680 to 730 uV at ff_hot.
@@ -119,8 +122,8 @@ it. Where a part is not built yet, the row says so and names the entry of
      - degrades margin
      - The comparator's analog configuration includes a locked
        comparator.limits.toml once it is drawn.
-     - Not covered yet: the comparator is not drawn
-       (``comparator-layout`` in pending).
+     - ``signoff/comparator.toml`` includes the locked
+       comparator.limits.toml, and its lock check passes.
    * - DR13
      - A full-scale channel change at ff_hot puts about 2.5 V between the
        sampling switch's boosted gate and a top plate that still holds the
@@ -137,10 +140,14 @@ it. Where a part is not built yet, the row says so and names the entry of
        judged in the models configuration on the schematic, so wiring that
        stretches the decision past 4 ns would not be seen.
      - blocks a row
-     - The comparator's analog configuration must judge offset_sigma (40
-       samples) and decision_time beside noise, on the extracted comparator
-       and skew cell.
-     - Not built yet (``comparator-analog`` in pending).
+     - Both drawn cells have their layout key in the converter
+       configuration, so offset_sigma, decision_time and every other bench
+       simulate them extracted. The analog configuration adds DRC, LVS and
+       the noise row.
+     - offset_sigma (4.43 mV) and decision_time (2.28 ns) with the
+       comparator and skew cell extracted (doc/results.rst). The blocks of
+       the input path are still schematic, so the noise row of the analog
+       configuration stands in pending (``comparator:spec:noise``).
    * - DR15
      - One constant C_p in the model hides the distortion of the top plate's
        voltage-dependent capacitance, which can take SNDR under 55 dB.
@@ -155,4 +162,95 @@ it. Where a part is not built yet, the row says so and names the entry of
      - A short fixed-seed run extracts the group capacitances of both
        arrays, feeds them to the model, and the worst SNDR and fit error
        are held to the specification.
-     - Not built yet (``array-mismatch`` in pending).
+     - array_inl (0.11 LSB, mean + 3 sigma of 20 samples) and
+       array_units_drawn at tt. Feeding the weights to the model comes with
+       the model (``model`` in pending).
+   * - DR17
+     - The comparator benches took their inputs from a plain 2.9 pF
+       capacitor, and fed through the off sampling switch the top plates
+       had no DC path, so the offset search ran to its limit and no
+       decision was made.
+     - blocks a row
+     - Every comparator bench drives sar_core itself (benches/comp_stage.inc)
+       with every plate on VCM through its own switch, sample held high
+       through its kit buffer in the operating point and dropped 4 ns before
+       the first CLK1 edge. The bootstrap-switch benches load the switches
+       with the same sar_core.
+     - comp_offset, comp_delay, comp_noise and skew_delay at their corners.
+       tests/comp_offset.test reads a 1 mV input offset as 1 mV through
+       this path.
+   * - DR18
+     - The top-plate parasitic attenuates every DAC step, so the gain error
+       is about +4% and the codes clip near +-1.15 V.
+     - degrades margin
+     - The top-plate parasitic is recorded by part and the usable input
+       range is measured and stated in the datasheet.
+     - doc/results.rst gives the parasitic by part. The input-range table
+       comes with the datasheet (``datasheet`` in pending).
+   * - DR19
+     - With dout and eoc updated on the same edge, a reset while eoc is high
+       lets a host read a cleared word.
+     - latent fault
+     - dout changes one cycle before eoc rises and only while eoc is low.
+     - Not built yet: the logic change and its bench case come with the
+       logic bench (``nemra_sar:spec:logic_bench`` in pending).
+   * - DR20
+     - After reset the first eoc would carry a word that was never
+       converted.
+     - latent fault
+     - A valid flag, set at the first bit-0 capture, gates dout and eoc.
+     - Not built yet (``nemra_sar:spec:logic_bench`` and
+       ``nemra_sar:spec:logic_reset`` in pending).
+   * - DR21
+     - A comparator fault planted in the schematic alone only changes the
+       LVS reference once the cell is drawn, and a half-width latch cannot
+       push the noise past its row.
+     - latent fault
+     - The planted slip (MK1 and MK2 wired uncrossed) is made alike in the
+       schematic and the layout script and is aimed at the decision-time
+       row.
+     - The faults check with ``comparator_mk_uncrossed``
+       (tests/faults/comparator_mk_uncrossed.patch).
+   * - DR22
+     - signoff loads the mismatch section only for rows with samples, so a
+       model fed from one sample in the SNDR bench would get the nominal
+       array.
+     - latent fault
+     - model_sndr loads the corner's mismatch section itself with a printed
+       seed and fails if every group comes out nominal. The array-mismatch
+       bench and its weights procedure (scripts/array_weights.tcl) are the
+       measure that it will call.
+     - array_inl and array_units_drawn rows at tt with 20 samples. The model
+       side is not built yet (``model`` in pending).
+   * - DR23
+     - The skew delay scales with the load on each stage, and a CLK2 wire
+       across the comparator pushes it past 1.5 ns at ss_hot.
+     - blocks a row
+     - Wire estimates on CLK2 (sar_core) and the inner nodes went into the
+       schematic before drawing, and the starving length was re-centred.
+       The last stage is now only lightly starved, so CLK2 rises fast and
+       the delay hardly moves with the CLK2 load.
+     - skew_delay rows at every corner on the extracted cells.
+   * - DR24
+     - A clock stopped for 20 us in tracking leaves the boosted gates
+       floating, and at ff_hot the held difference moves by about 0.25 LSB.
+     - degrades margin
+     - The datasheet states the longest clock stop in tracking after which
+       the code still holds at ff_hot, measured.
+     - Not built yet: the measurement comes with the datasheet
+       (``datasheet`` in pending).
+   * - DR25
+     - comp_noise held its latch copies at one bias with a fixed bandwidth
+       and left out the reset devices' sampled noise. A transient estimate
+       read 298 uV at tt and 1066 uV at ss_cold, where comp_noise read 211
+       and 442 uV.
+     - blocks a row
+     - comp_noise follows one decision through sar_core: each device
+       group's drain-noise density from ``.noise`` at the bias of 24
+       instants, weighted by the measured sensitivity of the split to a
+       charge injected at that instant, plus the reset devices' sampled
+       noise, with every part printed. The comparator was then resized
+       (C1 and C2 at 5.5 um, skew cell re-centred) so that F collapses
+       close to the CLK2 edge at ss_cold.
+     - comp_noise at every corner in both configurations, and the transient
+       cross-check recorded in doc/noise_xcheck.rst.

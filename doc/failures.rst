@@ -111,6 +111,72 @@ Noise figure lost at ff_hot
   comes from the 1 mV run, and the figure is still void if the split is past
   VDD/32 even then.
 
+Skew delay over 1.5 ns on the real clock path
+  Once the comparator benches drove sar_core itself, CLK1 came from the kit
+  clock buffer with its wire estimate and CLK2 carried the 3 fF estimate of
+  sar_core. skew_delay then read 1.23, 1.64, 1.72 and 1.00 ns at tt,
+  ss_cold, ss_hot and ff_hot (signoff sim, schematic), over the 1.5 ns row
+  at both slow corners. The last stage drove the two CLK2 tails through a
+  W 0.42 um, L 1 um starving pair, so its slow edge set most of the delay
+  and moved with every femtofarad on CLK2. Stage 4 now starves through
+  1/0.5 devices, stages 1 to 3 through L 0.8 um, and the inner nodes carry
+  0.5 fF wire estimates until drawing. CLK2 in sar_core went to 4 fF. With
+  the schematic cells that gave 0.77, 1.04, 1.06 and 0.63 ns.
+
+Drawn comparator offset
+  With both drawn cells extracted, the nominal comparator (no mismatch)
+  read -11.9 mV at ss_cold in comp_offset, against -0.007 mV on the
+  schematic. The extracted comparator with the schematic skew cell read
+  -3.38 mV, and the extracted skew cell with the schematic comparator
+  -0.007 mV. The drawn skew cell was slower (1.25 ns against 1.04 ns at
+  ss_cold), so F had collapsed 0.48 ns before CLK2 and the latch resolved
+  on its own asymmetries with little pre-amplifier gain behind it. Two
+  changes brought it down:
+
+  1. C1 and C2 grew from 4 um to 5.5 um a side, so T_int at ss_cold rose
+     from 0.77 to 1.12 ns against 1.24 ns of skew: -1.71 mV at ss_cold.
+  2. Equalising one group of extracted couplings at a time in a copy of the
+     extracted netlist showed that the latch cross-coupling tracks set the
+     offset (LN saw 0.23 fF from the F lines, LP 0.04 fF). The latch
+     cross-coupling now twists at the axis and the input pair's gate and F
+     buses swap halves the same way: +0.081 mV at ss_cold and +0.110 mV at
+     tt, with the decision at ss_cold in 2.28 ns.
+
+Comparator noise over 600 uV
+  The old comp_noise read 442 uV at ss_cold, but a transient estimate with
+  every device's noise injected read 1066 uV there. comp_noise became the
+  time-varying estimate of doc/noise_xcheck.rst. Each attempt below ran
+  comp_noise at the four corners (signoff sim).
+
+  1. The real input path, the re-centred skew cell and C1/C2 at 5.5 um, with
+     both cells simulated from their schematics: 764, 1724, 834 and 744 uV
+     at tt, ss_cold, ss_hot and ff_hot. At ss_cold the schematic skew cell
+     fired CLK2 at 1.04 ns, before F collapsed at 1.12 ns, so the CLK2 tails
+     M11 and M12 fed noise into SP and SN while little of the input had
+     reached the latch (tail part 1551 uV).
+  2. The same sizes with both cells drawn and extracted: CLK2 at 1.24 ns
+     and T_int 1.13 ns at ss_cold, and 370, 332, 427 and 341 uV. The row is
+     met at every corner. The stretch row (400 uV) is missed at ss_hot, and
+     the tails are still the largest part at every corner.
+
+  The figure depends on CLK2 coming just after F has collapsed. The skew
+  margin is 0.11 ns at ss_cold, so a change that moves the skew delay or
+  T_int must be followed by comp_noise at every corner.
+
+Offset search clipped at its range
+  comp_offset returned the end of its +-30 mV range for an offset beyond it
+  (a planted 40 mV gate shift read -29.99 mV), which would have shrunk the
+  sigma row. The deck now prints no figure when the final bracket touches
+  the range, and checks its CLK1 edge.
+
+Decision-time bench fooled by its own preset
+  Each timed copy started with its SR latch holding the opposite of the
+  right answer. The latch state loads the comparator a little unevenly, so
+  in a noiseless run a comparator with 0 mV input, or with its intermediate
+  pair cut, flipped both copies and read 2.1 ns. Two held copies with the
+  same presets and the opposite inputs must now keep their state, and both
+  cases give no figure (tests/comp_delay.test).
+
 Bootstrap switch
 ----------------
 
@@ -201,6 +267,20 @@ Sampled distortion at ss_hot
   Through signoff the kept cell reads -87.49, -86.95, -85.53 and -87.74 dBc
   at tt, ss_cold, ss_hot and ff_hot, and boot_stress and boot_ron are
   unchanged.
+
+Benches too slow on the real load
+  With sar_core in place of the 2.9 pF stand-in, the bootstrap benches
+  simulate about 400 MOS devices instead of 35, and a 60 ns slice of
+  boot_stress at its 2 ps step took 79 s against 17.6 s for 200 ns before
+  (ff_hot). The whole bench would have run close to an hour. KLU gained
+  10% and bypass nothing. boot_stress now starts in hold with the
+  bootstrap capacitors charged by the operating point and the top plates
+  at the last samples (0.3 V and 1.5 V by .ic), steps the inputs to the
+  other ends and runs one tracking phase, so both step directions and both
+  ends of tracking are seen in 420 ns: 1.933 V at ff_hot against 1.936 V
+  on the old bench. boot_thd moved from a 100 ps to a 1 ns step after a run
+  at tt on the real load read -88.54 dBc at 100 ps (37 minutes) and
+  -85.56 dBc at 1 ns (6 minutes).
 
 Capacitor array and switch
 --------------------------

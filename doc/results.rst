@@ -1,11 +1,16 @@
 Results
 =======
 
-The figures come from one run of ``signoff run signoff/nemra_sar.toml`` on
-the sources of commit 30154a2 in a clean clone, as CI runs it
-(build/signoff/nemra_sar/spec/values.csv of that run). Every block was simulated from its schematic with estimated wire
-loads. Nothing is drawn or extracted yet, and the real-number model is not
-built, so no figure here is extracted or from the model.
+The figures come from one run of ``make check`` (the tests, then
+``signoff run`` on ``signoff/comparator.toml`` and on
+``signoff/nemra_sar.toml``) in the working tree on the sources of commit
+6bd21ef (build/signoff/NAME/report.json and spec/values.csv of that run).
+The comparator and the skew cell were simulated from their extracted
+layouts (capacitance only) in every bench. Every other block, the bootstrap
+switches, the arrays, their switches and the kit cells, ran from its
+schematic with estimated wire loads, so signoff labels every row
+"schematic". The real-number model is not built, so no figure here comes
+from it.
 
 Whole converter
 ---------------
@@ -22,38 +27,73 @@ conversion at 1 MS/s, with the SAR logic in d_cosim.
      - Gain error (%)
      - Power (uW)
    * - tt
-     - 48 181 313 445 578 710 842 975
-     - 0.39
-     - 3.89
-     - 12.0
+     - 46 179 312 445 578 711 844 977
+     - 0.00
+     - 4.39
+     - 15.9
    * - ss_cold
-     - 51 183 314 446 577 709 840 972
-     - 0.31
-     - 3.23
-     - 11.2
+     - 50 182 314 445 578 709 842 973
+     - 0.68
+     - 3.52
+     - 14.9
    * - ss_hot
-     - 52 183 315 446 577 708 840 971
-     - 0.43
-     - 3.05
-     - 12.1
+     - 50 182 314 446 577 709 841 973
+     - 0.40
+     - 3.46
+     - 15.8
    * - ff_hot
-     - 44 178 311 445 578 712 845 979
+     - 41 175 310 444 579 713 848 982
      - 0.31
-     - 4.80
-     - 18.7
+     - 5.55
+     - 22.7
 
-The power row is judged at tt only. The codes and powers of ss_cold, ss_hot
-and ff_hot were read from the logs of the same run. The positive gain error
-is the attenuation of the array steps by the parasitic capacitance on the
-top plates (about 3% of the array), which the straight-line fit removes.
+The power row is judged at tt only. The codes and the other powers were
+read from the run logs of the same run. At tt the eight codes are exactly
+133 apart, so the straight line fits them with no error.
+
+The positive gain error is the attenuation of the array steps by the
+parasitic capacitance on each top plate. An .ac run of each part in hold
+(signoff sim, comparator extracted, at tt) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part on TOPP
+     - tt (fF)
+     - ss_cold (fF)
+     - ff_hot (fF)
+   * - sampling switch, off
+     - 4.9
+     - 5.3
+     - 4.6
+   * - feedthrough dummy
+     - 4.9
+     - 5.3
+     - 4.6
+   * - comparator input, extracted, in reset
+     - 35.2
+     - 35.3
+     - 35.5
+   * - top-plate wire estimate of the array
+     - 60
+     - 60
+     - 60
+   * - array units and their bottom-plate wiring
+     - 2788
+     - 3477
+     - 2204
+
+At tt the parasitics add up to 105 fF, 3.8% of the array, against the
+4.4% gain error of the fit. At ff_hot the array is smallest (cap corner
+low) and the same parasitics give the largest gain error. The drawn
+comparator's input is about 20 fF more than its schematic, because of the
+input wiring across the pair row.
 
 power_up gives the same code for the first and second conversion after a
-supply ramp at ss_cold and ff_hot in the same run. The codes themselves
-(709 and 712) were read from signoff sim runs at commit bb3c2a8, before the
-last change to the bootstrap switch.
+supply ramp at ss_cold and ff_hot in the same run.
 
-Blocks
-------
+Comparator and skew cell
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -64,34 +104,124 @@ Blocks
      - ss_hot
      - ff_hot
    * - comp_offset offset sigma, 40 samples (mV)
-     - 2.80
+     - 4.43
      -
      -
      -
    * - comp_delay decision_ns
      -
-     - 2.18
+     - 2.28
      -
      -
    * - comp_noise noise_uv (estimate from .noise)
-     - 211
-     - 442
-     - 239
-     - 271
+     - 370
+     - 332
+     - 427
+     - 341
    * - skew_delay delay_ns
-     - 0.95
-     - 1.25
-     - 1.33
-     - 0.78
+     - 0.91
+     - 1.24
+     - 1.26
+     - 0.73
    * - skew_delay margin_ns
-     - 0.51
-     - 0.56
-     - 0.76
-     - 0.50
+     - 0.23
+     - 0.11
+     - 0.37
+     - 0.30
+
+An empty cell is a corner at which the row is not judged. The offset row
+(5 mV) is met and its 3 mV stretch row is missed. The noise row (600 uV) is
+met at every corner and its 400 uV stretch row is missed at ss_hot. The
+nominal drawn comparator (no mismatch) has an offset of +0.110 mV at tt
+and +0.081 mV at ss_cold (signoff sim with ``--samples 0``).
+
+comp_noise prints its parts, each referred to the input. They add in rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (uV)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - pre-amplifier M1, M2
+     - 139
+     - 103
+     - 151
+     - 168
+   * - intermediate pair MK1, MK2
+     - 69
+     - 49
+     - 81
+     - 80
+   * - latch M7 to M10
+     - 119
+     - 99
+     - 152
+     - 138
+   * - CLK2 tails M11, M12
+     - 281
+     - 274
+     - 322
+     - 205
+   * - reset devices, sampled
+     - 142
+     - 112
+     - 162
+     - 142
+   * - total (noise_uv)
+     - 370
+     - 332
+     - 427
+     - 341
+   * - tracking kT/C of the input (ktc_uv, not in the total)
+     - 50
+     - 42
+     - 49
+     - 57
+
+The same bench in ``signoff/comparator.toml`` read 329 to 436 uV over the
+four corners, worst at ss_hot. In that configuration the row stands in
+``signoff/pending``, because its input path (switches and arrays) is not
+drawn yet. On the schematic of the two cells, where CLK2 fires before F has
+collapsed at ss_cold, the estimate reads 744 to 1724 uV (doc/noise_xcheck.rst),
+so the row holds only with the drawn cells' timing. The transient cross-check
+of the estimate is in doc/noise_xcheck.rst.
+
+Against the stand-in capacitor of the previous run, the comparator benches
+moved as follows once they drove sar_core (each run a ``signoff sim`` while
+designing, schematic cells, before the skew cell and C1/C2 changed): the
+decision at ss_cold went from 2.18 to 2.63 ns, and the skew delay from 1.25
+to 1.64 ns at ss_cold and from 1.33 to 1.72 ns at ss_hot, because CLK1 now
+comes from the kit clock buffer with its wire and CLK2 carries its wire
+estimate. The skew cell was then re-centred (doc/failures.rst).
+
+Array and switches
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - array_mismatch inl_lsb, mean + 3 sigma of 20 samples
+     - 0.112
+     -
+     -
+     -
+   * - array_mismatch group_deviation_pct, range of 20 samples
+     - 0.23 to 0.87
+     -
+     -
+     -
    * - cdac_settle settle_ns
      -
-     - 10.04
-     - 11.0
+     - 10.22
+     - 11.04
      -
    * - tracking tracking_ns
      - 58.8
@@ -101,37 +231,37 @@ Blocks
    * - boot_ron ron_max_ohm
      -
      -
-     - 194.9
+     - 190.2
      -
    * - boot_stress vmax_v
      -
      -
      -
-     - 1.936
+     - 1.933
    * - boot_thd worst_harmonic_dbc
-     - -87.5
-     - -87.0
-     - -85.5
-     - -87.7
+     - -85.6
+     - -88.2
+     - -85.8
+     - -90.2
 
-An empty cell is a corner at which the row is not judged, so the sign-off
-run does not simulate it. Runs of the comparator and switch benches at the
-other corners, made with ``signoff sim`` while designing, are in
-doc/failures.rst with the attempts that they belong to. The noise stretch
-row (400 uV) is missed at ss_cold and gates nothing.
+The bootstrap-switch benches now load the switches with sar_core and its
+real arrays. boot_ron moved from 194.9 to 190.2 ohm, and boot_stress, now
+one tracking phase from hold, from 1.936 to 1.933 V. boot_thd runs at a
+1 ns step, which read 3 dB worse than a 100 ps step at tt
+(doc/failures.rst), and every corner stays more than 15 dB under its row.
 
-The comparator draws 6.4 uA from VDD at tt with a decision every clock
-cycle (comp_delay, signoff sim while designing), about 7 uW at ten
-decisions a microsecond. That is over its 5 uW share of the power budget,
-because the wider input and intermediate pairs that hold the offset add
-charge on F. The whole converter stays at 12.0 uW against the 120 uW limit.
+Planted faults
+--------------
+
+Both faults were caught in the same run. ``comparator_mk_uncrossed`` left
+comp_delay with no figure at ss_cold, so decision_time failed, while LVS
+still matched. ``layout_pair_finger`` failed LVS of the comparator.
 
 Run time
 --------
 
-The whole-converter transient (dc_codes, 8.45 us of 427 MOS devices, 1,036
-MIM capacitors and 36 wire estimates) runs on one ngspice thread. Timed with
-``signoff sim signoff/nemra_sar.toml dc_codes --corner CORNER`` on commit
-10726d6, four corners at once on the 8-core machine, it took 178 s at tt,
-183 s at ss_cold, 178 s at ss_hot and 180 s at ff_hot, under the 4 minutes
-that the plan allows. The whole sign-off run took 335 s.
+``make check`` took 2048 s in the working tree on the 8-core machine, with
+a cross-check of the noise estimate running beside it on one core: about
+7 minutes of tests, about 6 minutes for the comparator configuration and
+about 22 minutes for the converter configuration, whose longest benches are boot_stress and
+the 40 offset samples. That is over the 30 minutes that CI aims at.
