@@ -58,7 +58,7 @@ C {lab_pin.sym} 250 30 2 0 {name=l10 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 550 0 0 0 {name=C2 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 550 -30 2 0 {name=l11 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 550 30 2 0 {name=l12 sig_type=std_logic lab=VSS}
-T {32 fF MIM, with the pair drains and MK gates it sets the noise and T_int} 260 40 0 0 0.2 0.2 {}
+T {about 63 fF MIM, so that with the F wiring F collapses just before CLK2 at ss_cold (T_int 1.13 ns against 1.24 ns, extracted). An earlier CLK2 lets the CLK2 tails set the noise, a later one lets the latch decide on its own asymmetries} 260 40 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M1
 L=0.5
@@ -111,7 +111,7 @@ C {lab_pin.sym} 270 220 2 0 {name=l21 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 230 250 0 0 {name=l22 sig_type=std_logic lab=CLK1}
 C {lab_pin.sym} 270 280 2 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 270 250 2 0 {name=l24 sig_type=std_logic lab=VSS}
-T {tail sets the F slope. W = 1.5 lowers the pair overdrive, so more gain reaches MK before F collapses, with T_int 0.69 ns at ss_cold against 1.25 ns of skew} 300 270 0 0 0.2 0.2 {}
+T {tail sets the F slope. W = 1.5 lowers the pair overdrive, so more gain reaches MK before F collapses} 300 270 0 0 0.2 0.2 {}
 
 T {INTERMEDIATE PAIR} 800 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 100 0 0 {name=MK1

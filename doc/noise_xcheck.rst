@@ -122,6 +122,39 @@ The split's sensitivity to charge on SP and SN peaks in the first 100 to
 5.5 um, F is still near 1 V at tt when CLK2 fires, so little of the input
 has reached the latch by then.
 
+Extracted cells
+---------------
+
+The same two steps were repeated with the comparator and skew cell
+simulated from their extracted layouts (the sources of commit 6bd21ef,
+signoff sim without ``--schematic``, outputs in
+build/noise_xcheck/ext_estimate.CORNER and ext_decisions.CORNER). The
+drawn skew cell fires CLK2 after F has collapsed, so both methods read far
+less than on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - comp_noise noise_uv
+     - 370.2
+     - 332.4
+   * - transient sigma, uV
+     - 288.5
+     - 375.9
+   * - 95% interval, uV
+     - 236.6 to 360.7
+     - 300.6 to 481.8
+   * - transient over estimate
+     - 0.78
+     - 1.13
+
+The two methods agree within the factor of 1.5 here too. At tt the
+estimate lies 28% above the transient, just over the top of its interval,
+which errs on the safe side for the row.
+
 Commands
 --------
 

@@ -260,8 +260,14 @@ still matched. ``layout_pair_finger`` failed LVS of the comparator.
 Run time
 --------
 
-``make check`` took 2048 s in the working tree on the 8-core machine, with
-a cross-check of the noise estimate running beside it on one core: about
-7 minutes of tests, about 6 minutes for the comparator configuration and
-about 22 minutes for the converter configuration, whose longest benches are boot_stress and
-the 40 offset samples. That is over the 30 minutes that CI aims at.
+The last clean-clone run of ``.ci/run`` (commit 2072fa5, an empty HOME and
+nothing beside the clone, on the 8-core machine) took 1841 s and ended
+``SIGNOFF OPEN`` on both configurations with the same figures as above. It
+spent about 7 minutes on the tests, about 5 minutes on the comparator
+configuration and about 19 minutes on the converter configuration, whose
+longest benches are boot_stress and the 40 offset samples. That is just
+over the 30 minutes that CI aims at.
+
+The ``make check`` run that gave the figures above took 2048 s in the
+working tree, with a cross-check of the noise estimate running beside it on
+one core.

@@ -3,7 +3,7 @@ if (!exists("output")) output = "doc/plots/conversion_tt.png"
 
 set terminal pngcairo size 800,480 font ",10"
 set output output
-set title "Top plates through the first two conversions, tt (schematic, dc\\_codes)"
+set title "Top plates through the first two conversions, tt (dc\\_codes, comparator and skew cell extracted)"
 set xlabel "time (us)"
 set ylabel "top plate (V)"
 set xrange [0.35:2.45]

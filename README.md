@@ -86,20 +86,20 @@ The project's own rows, from the same run:
 | Worst harmonic of the sampled sine, -1 dBFS | at most -70 dBc | -85.6 dBc | tt |
 
 Both drawn cells pass DRC (the kit's KLayout deck and Magic's full rules)
-and LVS, and both planted faults were caught. The converter configuration
-ended `SIGNOFF OPEN`, with everything that failed listed in
-`signoff/pending`. The comparator configuration ended `SIGNOFF FAIL` in that
-run because its noise row (met at 329 to 436 uV) is not counted as
-extracted while the input path is schematic. That row now stands in
-`signoff/pending`.
+and LVS, and both planted faults were caught. The comparator's noise row in
+`signoff/comparator.toml` is met (329 to 436 uV) but is not counted as
+extracted while its input path is schematic, so it stands in
+`signoff/pending`. The last clean-clone run of `.ci/run` (commit 2072fa5)
+ended `SIGNOFF OPEN` on both configurations, with everything that failed
+listed in `signoff/pending`, in 1841 s.
 
 ![Top plates through the first two conversions at tt](doc/plots/conversion_tt.png)
 
 The plot is made by `make plots` from the dc_codes bench at tt on the
-sources of commit 30154a2, before the comparator was drawn. Both top plates
-track their inputs, then step towards the 0.9 V common mode as each group
-moves, and return to the sampled values when the plates go back to VCM
-before the next tracking phase.
+sources of commit 2072fa5, with the comparator and skew cell extracted.
+Both top plates track their inputs, then step towards the 0.9 V common mode
+as each group moves, and return to the sampled values when the plates go
+back to VCM before the next tracking phase.
 
 ## Use
 
