@@ -229,7 +229,11 @@ it. Where a part is not built yet, the row says so and names the entry of
      - Wire estimates on CLK2 (sar_core) and the inner nodes went into the
        schematic before drawing, and the starving length was re-centred.
        The last stage is now only lightly starved, so CLK2 rises fast and
-       the delay hardly moves with the CLK2 load.
+       the delay hardly moves with the CLK2 load. The drawn skew cell could
+       not sit between M11 and M12, because the intermediate pair fills the
+       axis there. It abuts above the comparator, and its CLK2 stub of
+       about 4 to 8 um stays as the 4 fF estimate in sar_core until the top
+       level is drawn.
      - skew_delay rows at every corner on the extracted cells.
    * - DR24
      - A clock stopped for 20 us in tracking leaves the boosted gates

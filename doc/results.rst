@@ -250,6 +250,37 @@ one tracking phase from hold, from 1.936 to 1.933 V. boot_thd runs at a
 1 ns step, which read 3 dB worse than a 100 ps step at tt
 (doc/failures.rst), and every corner stays more than 15 dB under its row.
 
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - DRC
+     - LVS
+   * - comparator
+     - 27.9 by 28.7 (GDS bounding box)
+     - 799.2
+     - clean
+     - match
+   * - skew_cell
+     - 10.2 by 7.2 (GDS bounding box)
+     - 73.3
+     - clean
+     - match
+
+The areas and checks come from the same run (KLayout deck and Magic's full
+rules, Netgen). The comparator follows the plan's matching rules with two
+exceptions. MK1 and MK2 are drawn side by side (AB) with end dummies, not
+interdigitated, because each has one finger, and they share their n-well
+with the other pfets. CLK2 runs between the gates of M11 and M12 about
+0.7 um from SP and SN with no ground line between. The nominal offset of the
+drawn cell (+0.08 mV at ss_cold) shows that the remaining asymmetry is
+small.
+
 Planted faults
 --------------
 
