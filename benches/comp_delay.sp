@@ -14,7 +14,8 @@ ven en 0 {vdd}
 * SAMPLING
 * Tracking holds in the operating point and ends 4 ns before the first clock
 * edge, so the top plates float on the arrays when the comparator fires.
-vsample sample 0 pwl(0 {vdd} 1n {vdd} 2n 0)
+vsample sample_source 0 pwl(0 {vdd} 1n {vdd} 2n 0)
+rsample sample_source sample 50
 
 * INPUTS
 vpp inp_pos 0 {0.9+vin/2}

@@ -15,7 +15,8 @@ vcm vcm 0 {vcm}
 vclk clk_src 0 pulse(0 {vdd} 5n 1n 1n 30.25n 62.5n)
 rclk clk_src clk 50
 ven en 0 {vdd}
-vsample sample 0 pwl(0 {vdd} 1n {vdd} 2n 0)
+vsample sample_source 0 pwl(0 {vdd} 1n {vdd} 2n 0)
+rsample sample_source sample 50
 
 * INPUTS
 vp inp_src 0 dc 0.9

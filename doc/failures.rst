@@ -272,7 +272,8 @@ Benches too slow on the real load
   With sar_core in place of the 2.9 pF stand-in, the bootstrap benches
   simulate about 400 MOS devices instead of 35, and a 60 ns slice of
   boot_stress at its 2 ps step took 79 s against 17.6 s for 200 ns before
-  (ff_hot). The whole bench would have run close to an hour. KLU gained
+  (ff_hot, signoff sim, schematic bootstrap switch). The whole bench would
+  have run close to an hour. KLU gained
   10% and bypass nothing. boot_stress now starts in hold with the
   bootstrap capacitors charged by the operating point and the top plates
   at the last samples (0.3 V and 1.5 V by .ic), steps the inputs to the
