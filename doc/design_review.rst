@@ -133,8 +133,11 @@ it. Where a part is not built yet, the row says so and names the entry of
        follows it, and the gate discharge is split over two cascodes.
        boot_stress reports the largest terminal-pair voltage of every device
        with full-scale steps both ways, at a 2 ps step.
-     - boot_stress row at ff_hot (1.936 V). Runs of the same bench at the
-       other corners, outside CI, gave at most 1.842 V.
+     - boot_stress row at ff_hot: 1.933 V with the switches loaded by
+       sar_core and one tracking phase from hold (doc/results.rst). The
+       earlier form of the bench, on the stand-in load, gave at most
+       1.842 V at the other corners outside CI. That was not rerun on the
+       real load.
    * - DR14
      - The offset and decision-time rows are labelled extracted but are
        judged in the models configuration on the schematic, so wiring that

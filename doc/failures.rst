@@ -125,8 +125,9 @@ Skew delay over 1.5 ns on the real clock path
 
 Drawn comparator offset
   With both drawn cells extracted, the nominal comparator (no mismatch)
-  read -11.9 mV at ss_cold in comp_offset, against -0.007 mV on the
-  schematic. The extracted comparator with the schematic skew cell read
+  read -11.9 mV at ss_cold in comp_offset (signoff sim with --samples 0),
+  against -0.007 mV on the schematic. The extracted comparator with the
+  schematic skew cell read
   -3.38 mV, and the extracted skew cell with the schematic comparator
   -0.007 mV. The drawn skew cell was slower (1.25 ns against 1.04 ns at
   ss_cold), so F had collapsed 0.48 ns before CLK2 and the latch resolved

@@ -291,13 +291,15 @@ still matched. ``layout_pair_finger`` failed LVS of the comparator.
 Run time
 --------
 
-The last clean-clone run of ``.ci/run`` (commit 2072fa5, an empty HOME and
-nothing beside the clone, on the 8-core machine) took 1841 s and ended
-``SIGNOFF OPEN`` on both configurations with the same figures as above. It
-spent about 7 minutes on the tests, about 5 minutes on the comparator
-configuration and about 19 minutes on the converter configuration, whose
-longest benches are boot_stress and the 40 offset samples. That is just
-over the 30 minutes that CI aims at.
+The last clean-clone run of ``.ci/run`` (commit ebbbdc1, an empty HOME and
+nothing beside the clone, on the 8-core machine with nothing else running)
+took 1499 s and ended ``SIGNOFF OPEN`` on both configurations. Its figures
+equal those above within 0.1 uV of noise, the only change being the 50 ohm
+source on sample in the comparator benches. An earlier clean-clone run on
+commit 2072fa5 took 1841 s while other jobs shared the machine, about 7
+minutes of tests, 5 minutes of the comparator configuration and 19 minutes
+of the converter configuration, whose longest benches are boot_stress and
+the 40 offset samples.
 
 The ``make check`` run that gave the figures above took 2048 s in the
 working tree, with a cross-check of the noise estimate running beside it on

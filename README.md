@@ -89,9 +89,9 @@ Both drawn cells pass DRC (the kit's KLayout deck and Magic's full rules)
 and LVS, and both planted faults were caught. The comparator's noise row in
 `signoff/comparator.toml` is met (329 to 436 uV) but is not counted as
 extracted while its input path is schematic, so it stands in
-`signoff/pending`. The last clean-clone run of `.ci/run` (commit 2072fa5)
+`signoff/pending`. The last clean-clone run of `.ci/run` (commit ebbbdc1)
 ended `SIGNOFF OPEN` on both configurations, with everything that failed
-listed in `signoff/pending`, in 1841 s.
+listed in `signoff/pending`, in 1499 s.
 
 ![Top plates through the first two conversions at tt](doc/plots/conversion_tt.png)
 
