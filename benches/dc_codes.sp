@@ -19,7 +19,8 @@ rsource_n source_n vinn 200
 
 * CLOCK AND RESET
 * rst_n is released between two falling edges, so conversions start with
-* sample rising at 406.75 ns and end with eoc falling at 1406.75 ns + k us.
+* sample rising at 406.75 ns, and the host takes each code as eoc rises at
+* 1406.75 ns + k us.
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 rclock clock_source clk 50
 vreset rst_n 0 pwl(0 0 260n 0 261n {vdd})
@@ -56,7 +57,7 @@ while conversion <= 8
   let weight = 512
   let bit = 9
   while bit >= 0
-    meas tran level find v(dout$&bit) when v(eoc)=0.8 fall=$&conversion
+    meas tran level find v(dout$&bit) when v(eoc)=0.8 rise=$&conversion
     let code = code + weight * (level gt 0.8)
     let weight = weight / 2
     let bit = bit - 1

@@ -19,7 +19,7 @@ rsource_n source_n vinn 200
 
 * CLOCK AND RESET
 * The clock starts once the supply is up and rst_n is released two cycles
-* later, so sample first rises at 531.75 ns and eoc falls at 1531.75 ns and
+* later, so sample first rises at 531.75 ns and eoc rises at 1531.75 ns and
 * 2531.75 ns.
 vclock clock_source 0 pulse(0 {vdd} 250n 1n 1n 30.25n 62.5n)
 rclock clock_source clk 50
@@ -52,7 +52,7 @@ while conversion <= 2
   let weight = 512
   let bit = 9
   while bit >= 0
-    meas tran level find v(dout$&bit) when v(eoc)=0.8 fall=$&conversion
+    meas tran level find v(dout$&bit) when v(eoc)=0.8 rise=$&conversion
     let code = code + weight * (level gt 0.8)
     let weight = weight / 2
     let bit = bit - 1

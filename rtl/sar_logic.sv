@@ -24,6 +24,7 @@ module sar_logic (
     logic [3:0] cycle;      // cycle whose falling edge comes next
     logic [8:0] result;     // bits 9 to 1
     logic [3:0] group;
+    logic       valid;      // a conversion has finished since reset
 
     // RESET RELEASE
     // rst_n asserts at once and releases through two flops, so every flop
@@ -46,6 +47,7 @@ module sar_logic (
             up_n   <= '0;
             dn_n   <= '0;
             result <= '0;
+            valid  <= 1'b0;
             dout   <= '0;
             eoc    <= 1'b0;
         end else if (!running) begin
@@ -62,7 +64,10 @@ module sar_logic (
             cycle  <= cycle + 4'd1;
             sample <= (cycle == 4'd15) || (cycle <= LAST_TRACK);
             cmp_en <= (cycle >= LAST_TRACK + 4'd1) && (cycle < LAST_BIT);
-            eoc    <= 1'b0;
+
+            // The hold state after reset also ends in cycle 15, so eoc waits
+            // for the first finished conversion.
+            eoc    <= valid && (cycle == 4'd15);
 
             // Decision of bit 9 down to bit 1, then the next group moves.
             // A 1 pulls the P plate down and the N plate up.
@@ -74,10 +79,12 @@ module sar_logic (
                 dn_n[group]   <= !cmp;
             end
 
-            // Bit 0, result out, plates back to VCM before tracking.
+            // Bit 0, result out, plates back to VCM before tracking. dout
+            // moves here, one cycle ahead of eoc, because the host takes it
+            // on the rising edge of eoc.
             if (cycle == LAST_BIT) begin
-                dout <= {result, cmp};
-                eoc  <= 1'b1;
+                valid <= 1'b1;
+                dout  <= {result, cmp};
                 up_p <= '0;
                 dn_p <= '0;
                 up_n <= '0;
