@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice)
 RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
-.PHONY: all netlists logic layout layout_plots test check plots crossings noise-xcheck clean
+.PHONY: all netlists logic layout layout_plots test check plots crossings noise-xcheck power-split clock-stop datasheet-plots clean
 all: netlists logic layout
 
 netlists: $(NETLISTS)
@@ -43,11 +43,23 @@ test: all
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Every configuration runs whole. OPEN exits 0, FAIL and ERROR do not.
-check: test
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+# The tests and every configuration run whole and at the same time, each
+# into its own log, and the logs are printed in turn once all have ended.
+# OPEN exits 0, FAIL and ERROR do not.
+CHECK := $(BUILD)/check
+
+check: all
+	@rm -rf $(CHECK) && mkdir -p $(CHECK)
+	@tclsh tests/all.tcl > $(CHECK)/tests.log 2>&1 & jobs="$$!:tests"; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > $(CHECK)/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
 	done; \
+	status=0; for job in $$jobs; do \
+	  wait $${job%%:*} || { status=1; echo "check: $${job#*:} failed"; } >> $(CHECK)/status.log; \
+	done; \
+	for job in $$jobs; do echo "== $${job#*:}"; cat $(CHECK)/$${job#*:}.log; done; \
+	cat $(CHECK)/status.log 2>/dev/null; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
@@ -86,10 +98,49 @@ noise-xcheck: all
 	    --out $(XCHECK)/decisions.$$corner; \
 	done
 
+# Power of each block of sar_core at tt, outside CI. scripts/power_split.tcl
+# writes a copy of dc_codes whose blocks draw VDD through their own ammeters.
+# The figures are recorded in doc/datasheet.rst.
+POWER := $(BUILD)/power
+
+power-split: all
+	tclsh scripts/power_split.tcl . $(POWER)
+	@printf '%s\n' 'include = "signoff/nemra_sar.toml"' 'name = "power_split"' '' \
+	  '[[bench]]' 'name = "power_split"' 'deck = "$(POWER)/power_split.sp"' 'minutes = 10' \
+	  > $(POWER)/power_split.toml
+	signoff sim $(POWER)/power_split.toml power_split --corner tt --out $(POWER)/run_tt
+
+# Codes after a clock stop of N cycles in tracking at ff_hot, outside CI
+# (make -j2 clock-stop). The figures are recorded in doc/datasheet.rst.
+CLOCK_STOP := $(BUILD)/clock_stop
+CLOCK_STOPS := 320 400 480 640 800 1600 3200
+
+clock-stop: $(CLOCK_STOPS:%=$(CLOCK_STOP)/stop_%.txt)
+	@grep -h 'clock_stop ff_hot' $^
+
+$(CLOCK_STOP)/clock_stop.toml: | all
+	@mkdir -p $(@D)
+	@printf '%s\n' 'include = "signoff/nemra_sar.toml"' 'name = "clock_stop"' '' \
+	  '[[bench]]' 'name = "clock_stop"' 'deck = "benches/clock_stop.sp"' 'minutes = 60' > $@
+
+$(CLOCK_STOP)/stop_%.txt: benches/clock_stop.sp $(CLOCK_STOP)/clock_stop.toml
+	signoff sim $(CLOCK_STOP)/clock_stop.toml clock_stop --corner ff_hot --at stop_cycles=$* \
+	  --out $(CLOCK_STOP)/run_$* > $@.log 2>&1 || { cat $@.log; exit 1; }
+	@mv $@.log $@
+
 # Plots for the docs, outside CI. They need gnuplot (Debian gnuplot-nox).
 plots: all
 	signoff sim signoff/nemra_sar.toml dc_codes --corner tt --out $(BUILD)/plots
 	gnuplot -e "data='$(BUILD)/plots/spec/dc_codes/tt/top_plates.txt'" scripts/plot_conversion.gp
+
+# Curves of the datasheet, outside CI, from the last signoff run of the
+# converter (make check): the model's spectrum, transfer and INL at tt and the
+# comparator offsets of the tt samples.
+DATASHEET_RUN := $(BUILD)/signoff/nemra_sar
+
+datasheet-plots: layout_plots
+	tclsh scripts/datasheet_plots.tcl $(DATASHEET_RUN) $(BUILD)/datasheet_plots
+	gnuplot -e "data='$(BUILD)/datasheet_plots'; out='doc/plots'" scripts/datasheet_plots.gp
 
 # Layout pictures for the docs, outside CI
 layout_plots: $(LAYOUTS:%=doc/plots/%_layout.png)

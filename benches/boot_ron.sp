@@ -41,25 +41,26 @@ XCORE vdd 0 vrefp vcm 0 vinp vinn 0 ckb 0
 + cmp sar_core
 
 .control
-save v(srcp) v(srcn) v(vinp) v(vinn) v(xcore.topp) v(xcore.topn)
+save v(vinp) v(vinn) v(xcore.topp) v(xcore.topn)
++ @m.xcore.xsample_p.xms.msky130_fd_pr__nfet_01v8[id] @m.xcore.xsample_n.xms.msky130_fd_pr__nfet_01v8[id]
 + v(xcore.xsample_p.ct) v(xcore.xsample_p.cb) v(xcore.xsample_n.ct) v(xcore.xsample_n.cb)
 tran 100p 12.8u
 
 * ON-RESISTANCE 1 NS AFTER EACH STEP
-* Drain-source voltage over the current into the array, a few mV across the
-* channel. The current is read on the 200 ohm source resistor, since the
-* switch is the only path from VINP. Both sides cover the range, in opposite
-* order.
+* Drain-source voltage over the drain current of MS, a few mV across the
+* channel. Read on the 200 ohm source resistor instead, the on-resistance
+* comes out 3 to 4% low, since that resistor also feeds MI, the bootstrap
+* capacitor and the other side's dummy. Both sides cover the range, in
+* opposite order.
 let ron_max = 0
 let ron_min = 1e9
 let k = 0
 while k < 13
   let tm = k*1e-6 + 346.1e-9
   foreach side p n
-    meas tran vsrc find v(src{$side}) at=$&tm
     meas tran vd find v(vin{$side}) at=$&tm
     meas tran vs find v(xcore.top{$side}) at=$&tm
-    let id = (vsrc - vd)/200
+    meas tran id find @m.xcore.xsample_{$side}.xms.msky130_fd_pr__nfet_01v8[id] at=$&tm
     if abs(id) < 1e-6
       echo "boot_ron: no charging current at $&tm s"
       quit 1

@@ -11,10 +11,11 @@ vrefn vrefn 0 0
 * INPUTS
 * The top plates hold +1.2 V from the last sample and the new input is
 * -1.2 V, the largest step that tracking can meet.
+.param rsource=200
 vsource_p source_p 0 0.3
 vsource_n source_n 0 1.5
-rsource_p source_p vinp 200
-rsource_n source_n vinn 200
+rsource_p source_p vinp {rsource}
+rsource_n source_n vinn {rsource}
 .ic v(xcore.topp)=1.5 v(xcore.topn)=0.3
 
 * CONTROLS

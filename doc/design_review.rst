@@ -6,8 +6,7 @@ working concrete cases through it, and only faults that could be shown were
 kept. A second check of the plan later added DR13 to DR16, and the check
 of the first landing and of the updated plan added DR17 to DR25. The table keeps
 each failing case, its severity, the fix, and the run or test that covers
-it. Where a part is not built yet, the row says so and names the entry of
-``signoff/pending`` that holds it.
+it.
 
 .. list-table::
    :header-rows: 1
@@ -72,13 +71,20 @@ it. Where a part is not built yet, the row says so and names the entry of
      - degrades margin
      - model_dc runs the model with both noise terms at zero, model_sndr
        keeps them, C_p from the top-plate charge at the sampling instant.
-     - Not covered yet: the model is not built (``model`` in pending).
+     - model_dc at every corner: the model runs with both noise terms at
+       zero and its charge from Q_p(V) of the same run, and the largest code
+       difference is 1 LSB at every corner (doc/datasheet.rst). tests/model.test
+       shows that two model seeds give the same noiseless codes. The planted
+       1% C_p error was not run.
    * - DR7
      - About 1,150 devices made one whole-converter run 15 to 30 minutes.
      - risk to CI time
      - One cdac_switch instance per group with width parameters, no
        planted fault on a whole-converter row.
-     - The recorded time of dc_codes in doc/results.rst.
+     - dc_codes took 278 to 314 s a corner in run A, and the clean-clone CI
+       run with every fault is recorded in doc/results.rst (Run time). The
+       four planted faults aim at comp_delay, LVS, model_sndr and the logic
+       bench.
    * - DR8
      - The first conversion after power-up samples through a switch whose
        bootstrap capacitor never charged. An asynchronous release of rst_n
@@ -89,16 +95,19 @@ it. Where a part is not built yet, the row says so and names the entry of
      - power_up row at ss_cold and ff_hot (supply ramp from 0 V, reset
        released two cycles after the clock starts, first code equal to the
        second), and boot_ron reads the bootstrap voltage at the first
-       tracking phase after a supply ramp. The Icarus reset test is not
-       built yet (``nemra_sar:spec:logic_reset``).
+       tracking phase after a supply ramp. The logic's reset test
+       (logic_reset row) asserts rst_n in every cycle of a conversion,
+       releases it on and between clock edges, and counts unknown outputs.
    * - DR9
      - up and dn of one group raised together join VREFP to VREFN, and
        every row still passes while the references burn about 20 uW.
      - latent fault
      - The switch decodes both-high to VCM, VCM breaks before a reference
        makes, and the logic never raises both.
-     - The planted logic fault and the logic bench are not built yet
-       (``fault-logic``, ``nemra_sar:spec:logic_bench``).
+     - The logic bench (logic_bench row) checks that up and dn of one group
+       are never high together, and the planted fault
+       ``logic_group2_both`` (up and dn of group 2 together) fails it in the
+       faults check. The model also reports any such pair.
    * - DR10
      - No run at the crossings of process against passives and supply.
      - degrades margin
@@ -157,7 +166,9 @@ it. Where a part is not built yet, the row says so and names the entry of
      - blocks a row
      - The model takes the top-plate charge against input voltage over 0.3
        to 1.5 V at each corner, and the SNDR budget gets the term.
-     - Not built yet (``model`` in pending).
+     - model_sndr and model_dc take Q_p(V) from benches/model_charge.sp,
+       sar_core with its plates swept over 0.3 to 1.5 V at the corner.
+       model_sndr reads 59.62 to 60.13 dB over the four corners.
    * - DR16
      - No mismatch run covers the capacitor array, so its 0.1 LSB budget is
        never checked.
@@ -166,8 +177,9 @@ it. Where a part is not built yet, the row says so and names the entry of
        arrays, feeds them to the model, and the worst SNDR and fit error
        are held to the specification.
      - array_inl (0.11 LSB, mean + 3 sigma of 20 samples) and
-       array_units_drawn at tt. Feeding the weights to the model comes with
-       the model (``model`` in pending).
+       array_units_drawn at tt. model_sndr takes the group capacitances of
+       one fixed-seed sample of both arrays at each corner, and the planted
+       ``array_msb_column`` fault takes it under 55 dB.
    * - DR17
      - The comparator benches took their inputs from a plain 2.9 pF
        capacitor, and fed through the off sampling switch the top plates
@@ -188,22 +200,27 @@ it. Where a part is not built yet, the row says so and names the entry of
      - degrades margin
      - The top-plate parasitic is recorded by part and the usable input
        range is measured and stated in the datasheet.
-     - doc/results.rst gives the parasitic by part. The input-range table
-       comes with the datasheet (``datasheet`` in pending).
+     - doc/results.rst gives the parasitic by part, and the datasheet's
+       input-range table gives the range without clipping at each corner
+       from model_dc.
    * - DR19
      - With dout and eoc updated on the same edge, a reset while eoc is high
        lets a host read a cleared word.
      - latent fault
      - dout changes one cycle before eoc rises and only while eoc is low.
-     - Not built yet: the logic change and its bench case come with the
-       logic bench (``nemra_sar:spec:logic_bench`` in pending).
+     - The logic bench asserts rst_n in every cycle of a conversion, eoc
+       high included, and checks that no unconverted or changing word stands
+       under a rising eoc (logic_bench row). dc_codes, power_up and model_dc
+       take dout on the rising edge of eoc.
    * - DR20
      - After reset the first eoc would carry a word that was never
        converted.
      - latent fault
      - A valid flag, set at the first bit-0 capture, gates dout and eoc.
-     - Not built yet (``nemra_sar:spec:logic_bench`` and
-       ``nemra_sar:spec:logic_reset`` in pending).
+     - The logic bench checks that the first eoc comes at least 17 cycles
+       after the release and that the eoc count equals the completed
+       conversions, and the reset test counts unknown outputs (logic_bench
+       and logic_reset rows).
    * - DR21
      - A comparator fault planted in the schematic alone only changes the
        LVS reference once the cell is drawn, and a half-width latch cannot
@@ -223,8 +240,8 @@ it. Where a part is not built yet, the row says so and names the entry of
        seed and fails if every group comes out nominal. The array-mismatch
        bench and its weights procedure (scripts/array_weights.tcl) are the
        measure that it will call.
-     - array_inl and array_units_drawn rows at tt with 20 samples. The model
-       side is not built yet (``model`` in pending).
+     - model_sndr prints its seed and the largest group deviation at every
+       corner (0.26 to 0.29% with seed 11) and fails when it is zero.
    * - DR23
      - The skew delay scales with the load on each stage, and a CLK2 wire
        across the comparator pushes it past 1.5 ns at ss_hot.
@@ -244,8 +261,9 @@ it. Where a part is not built yet, the row says so and names the entry of
      - degrades margin
      - The datasheet states the longest clock stop in tracking after which
        the code still holds at ff_hot, measured.
-     - Not built yet: the measurement comes with the datasheet
-       (``datasheet`` in pending).
+     - ``make clock-stop`` (benches/clock_stop.sp at ff_hot, outside CI),
+       recorded in the datasheet: the code holds after a 30 us stop and
+       moves by one LSB after 40 us.
    * - DR25
      - comp_noise held its latch copies at one bias with a fixed bandwidth
        and left out the reset devices' sampled noise. A transient estimate

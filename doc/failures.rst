@@ -21,6 +21,33 @@ Inputs of the logic reversed
   comparator result as its clock. d_cosim maps the first node to the MSB of
   the port, so the input vector is now listed as cmp, rst_n, clk.
 
+Model and transistor codes 2 LSB apart
+  The first model_dc runs (``signoff sim`` at tt and ss_cold, drawn
+  comparator and skew cell) read code_error_lsb = 2 at both corners, against
+  the 1 LSB row. At tt the model gave 48 180 313 445 578 710 843 975 and the
+  transistors 46 179 312 445 578 711 844 977. Replaying the transient's top
+  plates through the model's charge equations agreed within 0.28 LSB at
+  every decision, so the array and Q_p(V) were modelled well. The
+  transistor comparator instead decided against the settled difference by up
+  to 3 mV, always towards the sign of the input, so the converter's gain was
+  about 0.4% above the model's. The kickback of the comparator's input pair
+  on each top plate settles through the bottom-plate switches, and with
+  WP = 12 um the VREFP path of group 8 has about three times the
+  resistance of its VREFN path. The plate whose large groups sat on VREFP
+  was kicked further, so the error grew with the input. Each try below is one
+  run at the corners named:
+
+  * WP four times wider (48 um for group 8), dc_codes at tt: 50 182 314 446
+    577 709 841 973, 2 LSB the other way from the model.
+  * WP twice as wide: 1 LSB at tt and ss_cold (dc_codes against the model
+    codes above), but 2 LSB at ss_hot and ff_hot (model_dc), where the
+    transistors now gave the smaller gain.
+  * WP four times and WN twice as wide, so that both reference paths settle
+    well inside the integration time: model_dc reads 1 LSB at each of the
+    four corners (transistor codes 48 181 313 445 578 710 842 975 at tt).
+
+  The last sizing is kept. The drivers now draw about 1 uW more from VDD.
+
 Comparator and skew cell
 ------------------------
 

@@ -1,16 +1,22 @@
 Results
 =======
 
-The figures come from one run of ``make check`` (the tests, then
+The figures come from one run of ``make check`` (the tests and
 ``signoff run`` on ``signoff/comparator.toml`` and on
-``signoff/nemra_sar.toml``) in the working tree on the sources of commit
-6bd21ef (build/signoff/NAME/report.json and spec/values.csv of that run).
+``signoff/nemra_sar.toml``, all at once) in the working tree on the sources
+committed with this page, before two changes that move no figure here: the
+benches of ``signoff/nemra_sar.toml`` were put in another order, and
+boot_thd's post script took its decibels from the spectrum measure. The
+boot_ron bench was then changed to divide by the switch's own current, so
+its figure below comes from its own later run (boot_ron row). The
+figures were read from build/signoff/NAME/spec/values.csv and the run logs.
 The comparator and the skew cell were simulated from their extracted
 layouts (capacitance only) in every bench. Every other block, the bootstrap
 switches, the arrays, their switches and the kit cells, ran from its
 schematic with estimated wire loads, so signoff labels every row
-"schematic". The real-number model is not built, so no figure here comes
-from it.
+"schematic". The model's rows come from the real-number model, with its
+parameters from block runs in the same command. The converter
+configuration ended ``SIGNOFF PASS`` and the comparator's ``SIGNOFF OPEN``.
 
 Whole converter
 ---------------
@@ -27,29 +33,31 @@ conversion at 1 MS/s, with the SAR logic in d_cosim.
      - Gain error (%)
      - Power (uW)
    * - tt
-     - 46 179 312 445 578 711 844 977
-     - 0.00
-     - 4.39
-     - 15.9
+     - 48 181 313 445 578 710 842 975
+     - 0.39
+     - 3.89
+     - 16.7
    * - ss_cold
-     - 50 182 314 445 578 709 842 973
-     - 0.68
-     - 3.52
-     - 14.9
+     - 51 183 314 446 577 709 840 971
+     - 0.46
+     - 3.17
+     - 15.6
    * - ss_hot
-     - 50 182 314 446 577 709 841 973
-     - 0.40
-     - 3.46
-     - 15.8
+     - 52 183 314 446 577 709 840 971
+     - 0.46
+     - 3.10
+     - 16.5
    * - ff_hot
-     - 41 175 310 444 579 713 848 982
+     - 44 178 311 445 578 712 845 979
      - 0.31
-     - 5.55
-     - 22.7
+     - 4.80
+     - 23.7
 
 The power row is judged at tt only. The codes and the other powers were
-read from the run logs of the same run. At tt the eight codes are exactly
-133 apart, so the straight line fits them with no error.
+read from the run logs of the same run. The wider VREFP and VREFN switches
+of the drivers (doc/failures.rst) lowered the gain error from 4.39% to 3.89%
+at tt, because the comparator's kickback no longer shifts its decisions in
+proportion to the input.
 
 The positive gain error is the attenuation of the array steps by the
 parasitic capacitance on each top plate. An .ac run of each part in hold
@@ -83,8 +91,10 @@ parasitic capacitance on each top plate. An .ac run of each part in hold
      - 3477
      - 2204
 
-At tt the parasitics add up to 105 fF, 3.8% of the array, against the
-4.4% gain error of the fit. At ff_hot the array is smallest (cap corner
+These parts come from an earlier run, before the drivers were widened. At
+tt they add up to 105 fF, 3.8% of the array, against the 3.9% gain error of
+the fit. The model's charge sweep, which holds the whole sar_core on each top
+plate, reads 110.5 fF a side at 0.9 V at tt in run A. At ff_hot the array is smallest (cap corner
 low) and the same parasitics give the largest gain error. The drawn
 comparator's input is about 20 fF more than its schematic, because of the
 input wiring across the pair row.
@@ -114,10 +124,10 @@ Comparator and skew cell
      -
      -
    * - comp_noise noise_uv (estimate from .noise)
-     - 370
-     - 332
-     - 427
-     - 341
+     - 358
+     - 333
+     - 422
+     - 347
    * - skew_delay delay_ns
      - 0.91
      - 1.24
@@ -132,8 +142,9 @@ Comparator and skew cell
 An empty cell is a corner at which the row is not judged. The offset row
 (5 mV) is met and its 3 mV stretch row is missed. The noise row (600 uV) is
 met at every corner and its 400 uV stretch row is missed at ss_hot. The
-nominal drawn comparator (no mismatch) has an offset of +0.110 mV at tt
-and +0.081 mV at ss_cold (signoff sim with ``--samples 0``).
+nominal drawn comparator (no mismatch) has an offset of +0.110 mV at tt,
++0.081 mV at ss_cold, +0.051 mV at ss_hot and +0.154 mV at ff_hot (the
+offset search that model_dc runs at each corner).
 
 comp_noise prints its parts, each referred to the input. They add in rms.
 
@@ -146,42 +157,42 @@ comp_noise prints its parts, each referred to the input. They add in rms.
      - ss_hot
      - ff_hot
    * - pre-amplifier M1, M2
-     - 139
+     - 134
      - 103
-     - 151
-     - 168
+     - 149
+     - 173
    * - intermediate pair MK1, MK2
-     - 69
+     - 65
      - 49
+     - 79
      - 81
-     - 80
    * - latch M7 to M10
-     - 119
+     - 116
      - 99
-     - 152
-     - 138
+     - 149
+     - 140
    * - CLK2 tails M11, M12
-     - 281
-     - 274
-     - 322
-     - 205
+     - 271
+     - 275
+     - 317
+     - 210
    * - reset devices, sampled
-     - 142
+     - 139
      - 112
-     - 162
-     - 142
+     - 164
+     - 143
    * - total (noise_uv)
-     - 370
-     - 332
-     - 427
-     - 341
+     - 358
+     - 333
+     - 422
+     - 347
    * - tracking kT/C of the input (ktc_uv, not in the total)
      - 50
      - 42
      - 49
      - 57
 
-The same bench in ``signoff/comparator.toml`` read 329 to 436 uV over the
+The same bench in ``signoff/comparator.toml`` read 330 to 432 uV over the
 four corners, worst at ss_hot. In that configuration the row stands in
 ``signoff/pending``, because its input path (switches and arrays) is not
 drawn yet. On the schematic of the two cells, where CLK2 fires before F has
@@ -220,18 +231,18 @@ Array and switches
      -
    * - cdac_settle settle_ns
      -
-     - 10.22
-     - 11.04
+     - 5.50
+     - 5.62
      -
    * - tracking tracking_ns
      - 58.8
      - 71.3
      - 95.3
      - 50.8
-   * - boot_ron ron_max_ohm
+   * - boot_ron ron_max_ohm (switch's own current)
      -
      -
-     - 190.2
+     - 194.2
      -
    * - boot_stress vmax_v
      -
@@ -239,16 +250,20 @@ Array and switches
      -
      - 1.933
    * - boot_thd worst_harmonic_dbc
-     - -85.6
-     - -88.2
-     - -85.8
-     - -90.2
+     - -82.6
+     - -88.1
+     - -85.1
+     - -91.0
 
-The bootstrap-switch benches now load the switches with sar_core and its
-real arrays. boot_ron moved from 194.9 to 190.2 ohm, and boot_stress, now
-one tracking phase from hold, from 1.936 to 1.933 V. boot_thd runs at a
-1 ns step, which read 3 dB worse than a 100 ps step at tt
-(doc/failures.rst), and every corner stays more than 15 dB under its row.
+The bootstrap-switch benches load the switches with sar_core and its real
+arrays. The wider drivers halved the settling time. boot_thd at tt moved
+from -85.6 to -82.6 dBc with them, and no run has yet split that change
+between the drivers' bottom-plate load and the bench's 1 ns step, which
+read 3 dB worse than a 100 ps step at tt (doc/failures.rst). Every corner
+stays more than 12 dB under its row. boot_ron first divided by the current
+in the 200 ohm source, which also feeds MI, the bootstrap capacitor and the
+other side's dummy, so it read 3 to 4% low (190.2 ohm at ss_hot in run A).
+It now divides by the main switch's own drain current.
 
 Layout
 ------
@@ -281,26 +296,99 @@ with the other pfets. CLK2 runs between the gates of M11 and M12 about
 drawn cell (+0.08 mV at ss_cold) shows that the remaining asymmetry is
 small.
 
+Model
+-----
+
+model_dc and model_sndr each simulate their blocks at the corner, write
+the model's parameters and run the model in Icarus. model_dc compares the
+noiseless model with its own sar_core transient on the eight dc_codes
+inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model codes
+     - Transistor codes
+     - Largest difference (LSB)
+   * - tt
+     - 48 180 313 445 578 710 843 975
+     - 48 181 313 445 578 710 842 975
+     - 1
+   * - ss_cold
+     - 51 183 314 446 577 709 840 972
+     - 51 183 314 446 577 709 840 971
+     - 1
+   * - ss_hot
+     - 51 183 314 446 577 709 840 972
+     - 52 183 314 446 577 709 840 971
+     - 1
+   * - ff_hot
+     - 43 177 311 445 578 712 846 980
+     - 44 178 311 445 578 712 845 979
+     - 1
+
+model_sndr converts 4096 points of a 497.8 kHz sine at -1 dBFS with the
+comparator's noise, kT/C and one fixed-seed mismatch sample of both arrays
+(seed 11, model seed 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - sndr_db
+     - 60.13
+     - 60.09
+     - 59.62
+     - 60.04
+   * - sfdr_db
+     - 75.81
+     - 79.35
+     - 78.62
+     - 74.86
+   * - comparator noise used (uV)
+     - 358.4
+     - 333.1
+     - 422.2
+     - 347.1
+   * - kT/C, differential (uV)
+     - 53.5
+     - 44.1
+     - 52.5
+     - 65.4
+   * - largest group deviation (%)
+     - 0.274
+     - 0.259
+     - 0.259
+     - 0.291
+
+Logic
+-----
+
+The logic command (scripts/logic.tcl) ran the self-checking testbench
+(1295 conversions, 96 reset cases, no failure) and the reset test (no
+unknown output). The flow command (flow/sar_logic.tcl) routed sar_logic on
+sky130hd with no violation, 0.358 ns of setup slack and 0.087 ns of hold
+slack over the slow and fast Liberty corners with a 5% derate, in 89 s on
+two cores.
+
 Planted faults
 --------------
 
-Both faults were caught in the same run. ``comparator_mk_uncrossed`` left
-comp_delay with no figure at ss_cold, so decision_time failed, while LVS
-still matched. ``layout_pair_finger`` failed LVS of the comparator.
+All four faults were caught. ``comparator_mk_uncrossed`` left comp_delay
+with no figure at ss_cold, so decision_time failed, while LVS still
+matched. ``layout_pair_finger`` failed LVS of the comparator.
+``array_msb_column`` (16 units of group 8 on the dummy's net) took
+model_sndr to 34.0 to 34.2 dB at the four corners, and
+``logic_group2_both`` (up and dn of group 2 raised together) gave 4432
+failures in the logic bench. The converter configuration's fault check took
+341 s.
 
 Run time
 --------
 
-The last clean-clone run of ``.ci/run`` (commit ebbbdc1, an empty HOME and
-nothing beside the clone, on the 8-core machine with nothing else running)
-took 1499 s and ended ``SIGNOFF OPEN`` on both configurations. Its figures
-equal those above within 0.1 uV of noise, the only change being the 50 ohm
-source on sample in the comparator benches. An earlier clean-clone run on
-commit 2072fa5 took 1841 s while other jobs shared the machine, about 7
-minutes of tests, 5 minutes of the comparator configuration and 19 minutes
-of the converter configuration, whose longest benches are boot_stress and
-the 40 offset samples.
-
-The ``make check`` run that gave the figures above took 2048 s in the
-working tree, with a cross-check of the noise estimate running beside it on
-one core.
+@RUNTIME@

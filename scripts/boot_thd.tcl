@@ -1,9 +1,9 @@
 source [file join [file dirname [file normalize [info script]]] post_input.tcl]
+source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
 
 namespace eval boot_thd {
     variable least_samples 16
     variable orders {2 3 4 5}
-    variable floor_db -300.0
 }
 
 # ngspice can write nan and inf, which Tcl takes as doubles.
@@ -53,31 +53,6 @@ proc boot_thd::read_record {path} {
     return $values
 }
 
-# Single-sided power of each bin from 0 to N/2, in V^2 for a record in V.
-proc boot_thd::spectrum {values} {
-    set count [llength $values]
-    set half [expr {$count / 2}]
-    set pi [expr {acos(-1.0)}]
-    set powers {}
-    for {set bin 0} {$bin <= $half} {incr bin} {
-        set real 0.0
-        set imaginary 0.0
-        set index 0
-        foreach value $values {
-            set phase [expr {2.0 * $pi * (($bin * $index) % $count) / $count}]
-            set real [expr {$real + $value * cos($phase)}]
-            set imaginary [expr {$imaginary - $value * sin($phase)}]
-            incr index
-        }
-        set power [expr {($real ** 2 + $imaginary ** 2) / double($count) ** 2}]
-        if {$bin != 0 && 2 * $bin != $count} {
-            set power [expr {2.0 * $power}]
-        }
-        lappend powers $power
-    }
-    return $powers
-}
-
 proc boot_thd::alias {frequency count} {
     set bin [expr {$frequency % $count}]
     if {2 * $bin > $count} {
@@ -86,18 +61,10 @@ proc boot_thd::alias {frequency count} {
     return $bin
 }
 
-proc boot_thd::decibels {ratio} {
-    variable floor_db
-    if {$ratio <= 0} {
-        return $floor_db
-    }
-    return [expr {max($floor_db, 10.0 * log10($ratio))}]
-}
-
 proc boot_thd::analyze {values} {
     variable orders
     set count [llength $values]
-    set powers [spectrum $values]
+    set powers [spectrum::powers $values]
 
     # FUNDAMENTAL
     set fundamental 1
@@ -141,10 +108,10 @@ proc boot_thd::analyze {values} {
     }
 
     return [dict create \
-        thd_dbc [decibels [expr {$distortion / $signal}]] \
-        worst_harmonic_dbc [decibels [expr {$worst_power / $signal}]] \
+        thd_dbc [spectrum::decibels [expr {$distortion / $signal}]] \
+        worst_harmonic_dbc [spectrum::decibels [expr {$worst_power / $signal}]] \
         worst_order $worst_order \
-        sinad_db [expr {-[decibels [expr {$rest / $signal}]]}] \
+        sinad_db [expr {-[spectrum::decibels [expr {$rest / $signal}]]}] \
         fundamental_v [expr {sqrt(2.0 * $signal)}] \
         fundamental_bin $fundamental]
 }

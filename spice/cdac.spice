@@ -3,19 +3,22 @@
 xarray TOP B8 B7 B6 B5 B4 B3 B2 B1 B0 BD cdac_array
 
 * SWITCHES
-* Group 8 sets the scale. WP and WM give about 1.3 kohm and 0.5 kohm at ss_hot,
-* so the MSB step settles well inside 25 ns and the VCM path adds under 1 ns to
-* the tracking time constant. WN is a quarter of WM because VREFN gets the full
-* VDD of gate drive.
-xsw8 VDD VSS VREFP VCM VREFN UP8 DN8 B8 cdac_switch WP=12 WN=2.5 WM=10
+* Group 8 sets the scale. WM gives about 0.5 kohm at ss_hot, so the VCM path
+* adds under 1 ns to the tracking time constant.
+* The comparator's kickback on each top plate settles through the bottom-plate
+* switches. When the VREFP and VREFN paths settle it at different rates, the
+* decisions shift in proportion to the input (2 LSB at full scale with a
+* quarter of this WP and half this WN), so both paths are sized to settle it
+* well inside the integration time.
+xsw8 VDD VSS VREFP VCM VREFN UP8 DN8 B8 cdac_switch WP=48 WN=5 WM=10
 
 * half the capacitance, half the widths
-xsw7 VDD VSS VREFP VCM VREFN UP7 DN7 B7 cdac_switch WP=6 WN=1.25 WM=5
-xsw6 VDD VSS VREFP VCM VREFN UP6 DN6 B6 cdac_switch WP=3 WN=0.63 WM=2.5
+xsw7 VDD VSS VREFP VCM VREFN UP7 DN7 B7 cdac_switch WP=24 WN=2.5 WM=5
+xsw6 VDD VSS VREFP VCM VREFN UP6 DN6 B6 cdac_switch WP=12 WN=1.26 WM=2.5
 
-* WN at the 0.42 um minimum from here down
-xsw5 VDD VSS VREFP VCM VREFN UP5 DN5 B5 cdac_switch WP=1.5 WN=0.42 WM=1.25
-xsw4 VDD VSS VREFP VCM VREFN UP4 DN4 B4 cdac_switch WP=0.75 WN=0.42 WM=0.63
+* WN at twice the 0.42 um minimum for groups 5 and 4
+xsw5 VDD VSS VREFP VCM VREFN UP5 DN5 B5 cdac_switch WP=6 WN=0.84 WM=1.25
+xsw4 VDD VSS VREFP VCM VREFN UP4 DN4 B4 cdac_switch WP=3 WN=0.84 WM=0.63
 
 * all at the 0.42 um minimum
 xsw3 VDD VSS VREFP VCM VREFN UP3 DN3 B3 cdac_switch WP=0.42 WN=0.42 WM=0.42

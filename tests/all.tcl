@@ -39,6 +39,20 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 
+# A test file that stops with an error runs none of its remaining cases, so
+# it fails the run whatever the counts say.
+set file_errors {}
+rename ::source ::tcltest_source
+proc ::source {args} {
+    set path [lindex $args end]
+    if {[catch {uplevel 1 [list ::tcltest_source {*}$args]} message options]} {
+        if {[file extension $path] eq ".test"} {
+            lappend ::file_errors "[file tail $path]: $message"
+        }
+        return -options $options $message
+    }
+}
+
 runAllTests
 
 set misses 0
@@ -56,7 +70,11 @@ foreach name [dict keys $listed] {
         puts "tests: listed miss $name did not fail in this run"
     }
 }
-puts "tests: $passed passed, $failures failed ($misses listed misses)"
-if {[llength $unlisted] > 0 || $failures != [llength $failed_names] || $passed == 0} {
+foreach error $file_errors {
+    puts "tests: file error in $error"
+}
+puts "tests: $passed passed, $failures failed ($misses listed misses), [llength $file_errors] file errors"
+if {[llength $unlisted] > 0 || $failures != [llength $failed_names] || $passed == 0
+        || [llength $file_errors] > 0} {
     exit 1
 }

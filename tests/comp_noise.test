@@ -230,10 +230,10 @@ test double-cf {doubling C_F lowers the preamp part by about sqrt(2)} -body {
     }
     # Either run may miss the noise row, so only a missing figure fails here.
     foreach {name channel} $runs {
-        set output($name) [read $channel]
+        set run_output($name) [read $channel]
         catch {close $channel}
-        if {![regexp {preamp_uv=([0-9.eE+-]+)} $output($name) -> preamp($name)]} {
-            error "no preamp_uv in the $name run: $output($name)"
+        if {![regexp {preamp_uv=([0-9.eE+-]+)} $run_output($name) -> preamp($name)]} {
+            error "no preamp_uv in the $name run: $run_output($name)"
         }
     }
     set ratio [expr {$preamp(single) / $preamp(double)}]

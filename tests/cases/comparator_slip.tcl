@@ -2,6 +2,7 @@ namespace eval slip {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable config [file join $root tests cases comparator_slip.toml]
     variable parallel 2
+    variable outcomes [dict create]
 }
 
 # NETLIST COPIES
@@ -61,7 +62,8 @@ proc slip::simulate {folder jobs} {
         }
         foreach {name bench out channel} $running {
             set output [read $channel]
-            catch {close $channel}
+            set status [catch {close $channel}]
+            dict set slip::outcomes $name [list $status $output]
             set summary [open [file join $folder $name.txt] w]
             puts -nonewline $summary $output
             close $summary
@@ -75,6 +77,67 @@ proc slip::simulate {folder jobs} {
         }
     }
     return $logs
+}
+
+# True when signoff sim exited non-zero or named the run as failed, so a
+# case that must fail is told apart from one that merely printed nothing.
+proc slip::failed {name} {
+    variable outcomes
+    if {![dict exists $outcomes $name]} {
+        error "slip: no run named $name"
+    }
+    lassign [dict get $outcomes $name] status output
+    expr {$status != 0 || [regexp -nocase {\m(error|failed|void)\M} $output]}
+}
+
+# MEASURE DECKS
+# A bench's own measure section on a case circuit with a known answer: the
+# case file, then the bench's lines for the listed instances, then the bench
+# from its first .tran or .control line to the end. The deck keeps the
+# bench's name in a folder of its own, for -D benches.
+proc slip::measure_deck {folder bench case {instances {}}} {
+    variable root
+    set channel [open [file join $root tests cases $case] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $root benches $bench.sp] r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set kept {}
+    set taking 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\+} $line]} {
+            if {$taking} {
+                lappend kept $line
+            }
+            continue
+        }
+        regexp {^\S*} $line word
+        set taking [expr {[lsearch -exact -nocase $instances $word] >= 0}]
+        if {$taking} {
+            lappend kept $line
+        }
+    }
+    set found [llength [lsearch -all -regexp $kept {^[^+]}]]
+    if {$found != [llength $instances]} {
+        error "slip: $bench has $found of the instances $instances"
+    }
+    set start [lsearch -regexp -nocase $lines {^\.(tran|control)\M}]
+    if {$start < 0} {
+        error "slip: $bench has no .tran or .control line"
+    }
+
+    file mkdir $folder
+    set channel [open [file join $folder $bench.sp] w]
+    puts $channel [string trimright $text \n]
+    puts $channel ""
+    foreach line $kept {
+        puts $channel $line
+    }
+    puts $channel [join [lrange $lines $start end] \n]
+    close $channel
+    return $folder
 }
 
 # The number printed as "name = number" in a run log, or "" when none was.

@@ -16,3 +16,24 @@ deck = "$benches/comp_delay.sp"
 [[bench]]
 name = "comp_offset"
 deck = "$benches/comp_offset.sp"
+
+[[bench]]
+name = "cdac_settle"
+deck = "$benches/cdac_settle.sp"
+
+[[bench]]
+name = "tracking"
+deck = "$benches/tracking.sp"
+
+[[bench]]
+name = "boot_ron"
+deck = "$benches/boot_ron.sp"
+
+[[bench]]
+name = "boot_stress"
+deck = "$benches/boot_stress.sp"
+
+[[bench]]
+name = "power_up"
+deck = "$benches/power_up.sp"
+minutes = 10

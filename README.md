@@ -41,6 +41,8 @@ ngspice through d_cosim with Icarus.
 | sar_core | spice/sar_core.spice | SPICE, the analog top with its kit cells |
 | sar_digital | spice/sar_digital.spice | SPICE, the logic's d_cosim instance and bridges |
 | sar_logic | rtl/sar_logic.sv, rtl/sar_cosim.sv | SystemVerilog |
+| sar_model | model/sar_model.sv, model/sar_converter_tb.sv | SystemVerilog real-number model of the arrays and comparator |
+| logic flow | flow/sar_logic.tcl, flow/sar_logic.sdc | stock OpenROAD flow on sar_logic for sky130hd |
 
 The comparator and the skew cell are drawn by one Magic Tcl script each,
 which places the kit's devices with the kit's generators and draws every
@@ -54,22 +56,26 @@ twisted about the cell's axis. Both cells are signed off after extraction.
 ## Results
 
 Every figure below comes from one run of `make check` in the working tree
-on the sources of commit 6bd21ef. The comparator and the skew cell ran
-from their extracted layouts in every bench, and every other block from its
-schematic with estimated wire loads. The real-number model is not built, so
-no figure comes from it yet. doc/results.rst gives every corner.
+on the sources committed with it (run A of doc/datasheet.rst). The
+comparator and the skew cell ran from their extracted layouts in every
+bench, and every other block from its schematic with estimated wire loads.
+The model's rows come from the real-number model, whose parameters come
+from block runs at the same corner in the same command. doc/datasheet.rst
+gives every corner, and doc/results.rst the details.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Comparator offset sigma, 40 fixed-seed samples | at most 5 mV (stretch 3) | 4.43 mV | tt |
 | Comparator decision time at 1 mV | at most 4 ns | 2.28 ns | ss_cold |
-| Comparator input-referred noise, estimate from .noise | at most 600 uV (stretch 400) | 427 uV | ss_hot |
-| Gain error of the eight-input fit | within ±10% | 4.39% at tt, 5.55% worst | ff_hot |
-| Largest code error from the straight-line fit | at most 1 LSB at tt, 2 LSB at every corner | 0 LSB at tt, 0.68 LSB worst | ss_cold |
-| Power at 1 MS/s with reference current, without logic | at most 120 uW | 15.9 uW | tt |
-| SNDR, near-Nyquist sine (model) | at least 55 dB | not measured, model not built | |
-| Model against transistor codes | at most 1 LSB | not measured, model not built | |
-| Logic bench and reset test, OpenROAD flow | 0 failures, 0 unknowns, no violation or negative slack | not built | |
+| Comparator input-referred noise, estimate from .noise | at most 600 uV (stretch 400) | 422 uV | ss_hot |
+| Gain error of the eight-input fit | within ±10% | 3.89% at tt, 4.80% worst | ff_hot |
+| Largest code error from the straight-line fit | at most 1 LSB at tt, 2 LSB at every corner | 0.39 LSB at tt, 0.46 LSB worst | ss_cold, ss_hot |
+| Power at 1 MS/s with reference current, without logic | at most 120 uW | 16.7 uW | tt |
+| SNDR, 497.8 kHz sine at -1 dBFS, 4096 points (model) | at least 55 dB | 59.62 dB | ss_hot |
+| Model against transistor codes, eight inputs | at most 1 LSB | 1 LSB | every corner |
+| Failed checks of the logic bench around the model | 0 | 0 | |
+| Unknown outputs after reset in Icarus | 0 | 0 | |
+| OpenROAD flow on sky130hd: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 0.358 ns, 0.087 ns | slow and fast Liberty |
 
 The project's own rows, from the same run:
 
@@ -77,26 +83,25 @@ The project's own rows, from the same run:
 |---|---|---|---|
 | Skew cell delay CLK1 to CLK2 | 0.5 to 1.5 ns | 0.73 to 1.26 ns | ff_hot, ss_hot |
 | Skew delay less the integration time | at least 0 ns | 0.11 ns | ss_cold |
-| 256-unit group settling to 0.25 LSB | at most 25 ns | 11.0 ns | ss_hot |
+| 256-unit group settling to 0.25 LSB | at most 25 ns | 5.6 ns | ss_hot |
 | Tracking to 0.1 LSB after a 2.4 V step | at most 280 ns | 95 ns | ss_hot |
 | First code after a supply ramp less the second | 0 LSB | 0 LSB | ss_cold, ff_hot |
 | Array INL from 20 mismatch samples, mean + 3 sigma | at most 0.43 LSB | 0.11 LSB | tt |
-| Bootstrap switch on-resistance | at most 500 ohm | 190 ohm | ss_hot |
+| Bootstrap switch on-resistance | at most 500 ohm | 194.2 ohm | ss_hot |
 | Largest terminal-pair voltage in the bootstrap switch | at most 1.95 V | 1.933 V | ff_hot |
-| Worst harmonic of the sampled sine, -1 dBFS | at most -70 dBc | -85.6 dBc | tt |
+| Worst harmonic of the sampled sine, -1 dBFS | at most -70 dBc | -82.6 dBc | tt |
 
 Both drawn cells pass DRC (the kit's KLayout deck and Magic's full rules)
-and LVS, and both planted faults were caught. The comparator's noise row in
-`signoff/comparator.toml` is met (329 to 436 uV) but is not counted as
-extracted while its input path is schematic, so it stands in
-`signoff/pending`. The last clean-clone run of `.ci/run` (commit ebbbdc1)
-ended `SIGNOFF OPEN` on both configurations, with everything that failed
-listed in `signoff/pending`, in 1499 s.
+and LVS, and all four planted faults were caught. The converter
+configuration ended `SIGNOFF PASS`. The comparator's noise row in
+`signoff/comparator.toml` is met (330 to 432 uV) but is not counted as
+extracted while its input path is schematic, so that configuration ends
+`SIGNOFF OPEN` with the row in `signoff/pending`. @CI_RUN@
 
 ![Top plates through the first two conversions at tt](doc/plots/conversion_tt.png)
 
 The plot is made by `make plots` from the dc_codes bench at tt on the
-sources of commit 2072fa5, with the comparator and skew cell extracted.
+sources committed with it, with the comparator and skew cell extracted.
 Both top plates track their inputs, then step towards the 0.9 V common mode
 as each group moves, and return to the sampled values when the plates go
 back to VCM before the next tracking phase.
@@ -104,8 +109,10 @@ back to VCM before the next tracking phase.
 ## Use
 
 The tools come with the machine image: xschem, ngspice 45 with d_cosim,
-Icarus Verilog, Magic, Netgen, KLayout, the sky130A kit under `PDK_ROOT`
-and `signoff`, the project's sign-off command. `signoff` judges every row
+Icarus Verilog, Magic, Netgen, KLayout, Yosys and OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), the
+sky130A kit under `PDK_ROOT`, tcllib, and `signoff`, the project's sign-off
+command. `signoff` judges every row
 of the specification from the project's benches, and the drawn cells'
 DRC, LVS and extraction. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in
@@ -116,7 +123,8 @@ A typical conversion of the eight DC inputs, which prints the eight codes
 
     make && signoff sim signoff/nemra_sar.toml dc_codes --corner tt
 
-The tests and the whole sign-off, as CI runs them:
+The tests and the whole sign-off, as CI runs them (the tests and both
+configurations run at once, and their logs are printed in turn):
 
     make check
 
@@ -130,5 +138,9 @@ tests/listed_misses and still runs.
 Outside CI, `make crossings` runs each block's shortest bench at the
 crossings of process against passives (doc/crossings.rst), `make
 noise-xcheck` runs the transient cross-check of the noise estimate
-(doc/noise_xcheck.rst), `make plots` renews the conversion plot (it needs
-gnuplot) and `make layout_plots` the layout pictures.
+(doc/noise_xcheck.rst), `make power-split` the power of each block at tt,
+`make -j2 clock-stop` the codes after a clock stop in tracking at ff_hot,
+`make plots` renews the conversion plot (it needs gnuplot), `make
+datasheet-plots` the datasheet's curves from the last `make check`, and
+`make layout_plots` the layout pictures. The datasheet is
+doc/datasheet.rst.
