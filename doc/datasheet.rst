@@ -229,11 +229,11 @@ edge half a cycle later.
 
 dout changes one cycle before eoc rises and only while eoc is low::
 
-   cycle        14            15            0             1
-   clk       \_____/-----\_____/-----\_____/-----\_____/-----\__
-   sample    __________________________/------------------------
-   dout      ============X== word n ================================
-   eoc       __________________________/-----------\____________
+      cycle          14            15            0             1
+      clk       \______/------\______/------\______/------\______/------\_
+      sample    ____________________________/-----------------------------
+      dout      ==============X== word n =================================
+      eoc       ____________________________/-------------\_______________
 
 A reset that lands while eoc is high ends eoc early and clears dout at that
 instant, after the host has taken the word on the rising edge. A valid flag,
@@ -458,10 +458,12 @@ The comparator draws twice its share of the budget. Its power was not split
 further. C1 and C2, the 5.5 um MIM capacitors on F+ and F- that the noise
 row needed (doc/failures.rst), account for about 4.5 uW by C·VDD² at each
 of the ten decisions, an estimate from their drawn size. The total stays at
-14% of the limit. The logic is not included. The flow's vectorless estimate for it
-(default switching activity) is 79 uW at the slow Liberty corner and
-119 uW at the fast one, which would dominate the converter's power, so a
-measured activity is needed before the logic's power is quoted.
+14% of the limit.
+
+The logic is not included. The flow's vectorless estimate for it (default
+switching activity) is 79 uW at the slow Liberty corner and 119 uW at the
+fast one, which would dominate the converter's power, so a measured
+activity is needed before the logic's power is quoted.
 
 Figure of merit
 ---------------
@@ -657,4 +659,7 @@ Every run was made on 2026-12-25 on the sources committed with this page.
      - ``signoff sim signoff/nemra_sar.toml boot_ron --corner ss_hot`` after
        boot_ron changed to divide by the switch's own drain current.
    * - F
-     - @RUN_F@
+     - ``.ci/run`` on a clean clone of commit 00b4d59 with an empty HOME: 1578 s,
+``SIGNOFF PASS`` on the converter configuration and ``SIGNOFF OPEN`` on the
+comparator's, with every figure equal to run A's and boot_ron equal to
+run E's.

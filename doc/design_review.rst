@@ -41,8 +41,10 @@ it.
        divided by the pre-amplifier gain. Both parts are printed.
      - comp_noise at every corner, rebuilt as the time-varying estimate of
        DR25. Its tests (tests/comp_noise.test) include the kT/C of a switched
-       capacitor and the C_F-doubling case, which is a listed miss
-       (``comp_noise-cases`` in pending).
+       capacitor and the C_F-doubling case. That case read a ratio of 1.12
+       in an earlier run and was a listed miss. Once a clash of variable
+       names in the test file was mended, it read 1.24 in run A of the
+       datasheet, inside its 1.2 to 1.7 band, and it is no longer listed.
    * - DR3
      - Noise is worst at ff_hot, so a comparator sized for 400 uV at
        ss_cold reads 680 to 730 uV at ff_hot.

@@ -391,4 +391,12 @@ failures in the logic bench. The converter configuration's fault check took
 Run time
 --------
 
-@RUNTIME@
+The clean-clone run of ``.ci/run`` on commit 00b4d59 (an empty HOME and
+nothing beside the clone, on the 8-core machine with nothing else running)
+took 1578 s and ended ``SIGNOFF PASS`` on the converter configuration and
+``SIGNOFF OPEN`` on the comparator's. Its tests passed 238 cases with no
+listed miss. The converter's spec check took 1249 s and its fault check
+327 s, and every figure equalled run A's, except boot_ron, which equalled
+its own later run (194.164 ohm). The ``make check`` run A took 1742 s in
+the working tree, with the power split running beside it on one core and
+the benches in their old order, with boot_stress started last.

@@ -96,7 +96,8 @@ and LVS, and all four planted faults were caught. The converter
 configuration ended `SIGNOFF PASS`. The comparator's noise row in
 `signoff/comparator.toml` is met (330 to 432 uV) but is not counted as
 extracted while its input path is schematic, so that configuration ends
-`SIGNOFF OPEN` with the row in `signoff/pending`. @CI_RUN@
+`SIGNOFF OPEN` with the row in `signoff/pending`. The clean-clone run of
+`.ci/run` on commit 00b4d59 took 1578 s and gave the same figures.
 
 ![Top plates through the first two conversions at tt](doc/plots/conversion_tt.png)
 
