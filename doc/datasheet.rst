@@ -659,7 +659,7 @@ Every run was made on 2026-12-25 on the sources committed with this page.
      - ``signoff sim signoff/nemra_sar.toml boot_ron --corner ss_hot`` after
        boot_ron changed to divide by the switch's own drain current.
    * - F
-     - ``.ci/run`` on a clean clone of commit 00b4d59 with an empty HOME: 1578 s,
-``SIGNOFF PASS`` on the converter configuration and ``SIGNOFF OPEN`` on the
-comparator's, with every figure equal to run A's and boot_ron equal to
-run E's.
+     - ``.ci/run`` on a clean clone of commit 00b4d59 with an empty HOME:
+       1578 s, ``SIGNOFF PASS`` on the converter configuration and
+       ``SIGNOFF OPEN`` on the comparator's, with every figure equal to run
+       A's and boot_ron equal to run E's.
