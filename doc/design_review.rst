@@ -75,9 +75,10 @@ it.
        keeps them, C_p from the top-plate charge at the sampling instant.
      - model_dc at every corner: the model runs with both noise terms at
        zero and its charge from Q_p(V) of the same run, and the largest code
-       difference is 1 LSB at every corner (doc/datasheet.rst). tests/model.test
-       shows that two model seeds give the same noiseless codes. The planted
-       1% C_p error was not run.
+       difference is 1 LSB at every corner (doc/datasheet.rst).
+       tests/model.test shows that two model seeds give the same noiseless
+       codes, and that a C_p planted 1% of the array too large moves the
+       end codes by more than 1 LSB while 0.1% stays within it.
    * - DR7
      - About 1,150 devices made one whole-converter run 15 to 30 minutes.
      - risk to CI time

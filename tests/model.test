@@ -235,6 +235,21 @@ test noisy-seeds {the same parameters with 1 mV of comparator noise differ betwe
     expr {[convert $noisy $close 1] ne [convert $noisy $close 2]}
 } -result 1
 
+# PLANTED C_P ERROR
+# A C_p/C_total error of e moves the codes at +-1.05 V by about 448 e LSB, so
+# 1% must fail the 1 LSB row of model_dc and 0.1% must hold it.
+test cp-error-fails {a C_p 1% of the array too large moves the end codes by more than 1 LSB} -body {
+    set reference [convert [parameters 0.039 0 0] $levels]
+    set planted [convert [parameters 0.049 0 0] $levels]
+    expr {[lindex [model_dc::code_error $planted $reference] 0] > 1}
+} -result 1
+
+test cp-error-holds {a C_p 0.1% of the array too large stays within 1 LSB} -body {
+    set reference [convert [parameters 0.039 0 0] $levels]
+    set close [convert [parameters 0.040 0 0] $levels]
+    expr {[lindex [model_dc::code_error $close $reference] 0] <= 1}
+} -result 1
+
 # INPUT RANGE
 test range-ideal {the ideal model leaves 0 at -1197.66 mV and reaches 1023 at +1197.66 mV} -body {
     model_blocks::write_parameters [file join $model_folder range.txt] [parameters 0.0 0.0 0.0]
