@@ -372,7 +372,7 @@ corner at which the row is not judged.
      -
      -
      - schematic
-   * - Switch on-resistance, largest over 0.3 to 1.5 V (ohm)
+   * - Switch on-resistance, largest over 0.3 to 1.5 V (ohm), run E
      - at most 500
      -
      -
@@ -454,6 +454,9 @@ their own sources.
      - 16.69
      - 120 limit
 
+The blocks add up to the 16.69 uW that dc_codes read at tt in run A from
+its three sources alone.
+
 The comparator draws twice its share of the budget. Its power was not split
 further. C1 and C2, the 5.5 um MIM capacitors on F+ and F- that the noise
 row needed (doc/failures.rst), account for about 4.5 uW by C·VDD² at each
@@ -529,7 +532,10 @@ code first leaves 0 and first reaches 1023.
      - -1140.0
      - 1140.3
 
-A -1 dBFS sine (±1.07 V) stays inside every range. Each input may swing
+The transistor runs agree: the gain error of dc_codes's straight-line fit
+in the same run (3.89% at tt, 3.17% at ss_cold, 3.10% at ss_hot, 4.80% at
+ff_hot) puts full scale at ±1155, ±1163, ±1164 and ±1145 mV, within 5 mV
+of the model's ranges. A -1 dBFS sine (±1.07 V) stays inside every range. Each input may swing
 from 0.3 to 1.5 V. At the ends of that range the bootstrap switch sees its
 largest stress when the input steps from one end to the other between two
 samples, which boot_stress applies both ways at ff_hot: the largest voltage

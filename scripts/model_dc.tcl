@@ -94,9 +94,9 @@ proc model_dc::main {} {
     set charge [model_blocks::read_charge [file join $charge_folder model_charge.txt] \
         [file join $charge_folder model_charge_sweep.txt]]
 
-    set groups_folder [model_blocks::deck $settings benches/model_groups.sp [file join $dir groups]]
+    set groups_folder [model_blocks::deck $settings benches/array_mismatch.sp [file join $dir groups]]
     model_blocks::run $groups_folder
-    set groups [array_weights::read_record [file join $groups_folder model_groups.txt]]
+    set groups [array_weights::read_record [file join $groups_folder array_groups.txt]]
 
     set offset_folder [model_blocks::deck $settings benches/comp_offset.sp [file join $dir offset]]
     set offset [model_blocks::read_offset [model_blocks::run $offset_folder]]

@@ -71,9 +71,9 @@ proc model_sndr::main {} {
     set groups_folder [file join $dir groups]
     file mkdir $groups_folder
     set header [model_blocks::mismatch_header $settings $array_seed [file join $groups_folder mismatch.spice]]
-    model_blocks::deck $settings benches/model_groups.sp $groups_folder $header
+    model_blocks::deck $settings benches/array_mismatch.sp $groups_folder $header
     model_blocks::run $groups_folder
-    set groups [array_weights::read_record [file join $groups_folder model_groups.txt]]
+    set groups [array_weights::read_record [file join $groups_folder array_groups.txt]]
     set deviation [array_weights::group_deviation $groups]
     if {$deviation < $least_deviation_pct} {
         error "model_sndr: every group came out nominal ([format %.4f $deviation]%), so the mismatch did not load"

@@ -56,7 +56,9 @@ twisted about the cell's axis. Both cells are signed off after extraction.
 ## Results
 
 Every figure below comes from one run of `make check` in the working tree
-on the sources committed with it (run A of doc/datasheet.rst). The
+on the sources committed with it (run A of doc/datasheet.rst), except the
+on-resistance, which comes from run E after boot_ron changed to divide by
+the switch's own current. The
 comparator and the skew cell ran from their extracted layouts in every
 bench, and every other block from its schematic with estimated wire loads.
 The model's rows come from the real-number model, whose parameters come
