@@ -44,22 +44,38 @@ test: all
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The tests and every configuration run whole and at the same time, each
-# into its own log, and the logs are printed in turn once all have ended.
+# into its own log, and the logs are printed in turn once all have ended,
+# followed by the time that each signoff run took.
 # OPEN exits 0, FAIL and ERROR do not.
 CHECK := $(BUILD)/check
 
+# CORE SHARES
+# The time-outs count wall-clock minutes, so the three jobs must not ask for
+# more cores than the machine has. The comparator's configuration and the
+# tests take one core each (two tests at a time from 6 cores up), and the
+# converter's configuration takes the rest.
+CORES := $(shell nproc)
+SMALL_CONFIGS := comparator
+TEST_JOBS := $(if $(filter 0 1 2 3 4 5,$(CORES)),1,2)
+LARGE_CORES := $(shell echo $$(( $(CORES) > 3 ? $(CORES) - 1 - $(TEST_JOBS) : 1 )))
+
 check: all
 	@rm -rf $(CHECK) && mkdir -p $(CHECK)
-	@tclsh tests/all.tcl > $(CHECK)/tests.log 2>&1 & jobs="$$!:tests"; \
+	@echo "check: $(CORES) cores, $(TEST_JOBS) for the tests, $(LARGE_CORES) for the converter's configuration"
+	@TEST_JOBS=$(TEST_JOBS) tclsh tests/all.tcl > $(CHECK)/tests.log 2>&1 & jobs="$$!:tests"; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > $(CHECK)/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	  cores=$(LARGE_CORES); \
+	  case " $(SMALL_CONFIGS) " in *" $$name "*) cores=1;; esac; \
+	  signoff run $$config -j $$cores > $(CHECK)/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
 	done; \
 	status=0; for job in $$jobs; do \
 	  wait $${job%%:*} || { status=1; echo "check: $${job#*:} failed"; } >> $(CHECK)/status.log; \
 	done; \
 	for job in $$jobs; do echo "== $${job#*:}"; cat $(CHECK)/$${job#*:}.log; done; \
 	cat $(CHECK)/status.log 2>/dev/null; \
+	echo "Minutes of each signoff run, wall clock under this run's load:"; \
+	tclsh scripts/ci_times.tcl $(CONFIGS:signoff/%.toml=$(BUILD)/signoff/%) || status=1; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
@@ -77,26 +93,32 @@ crossings: all
 	done; done; exit $$status
 
 # Transient cross-check of comp_noise, outside CI. The figures are recorded in
-# doc/noise_xcheck.rst. The corners run one after the other, because the
-# deck includes the one sources file.
+# doc/noise_xcheck.rst. The corners run side by side, each with its own copy
+# of the deck that includes its own sources file.
 XCHECK_CORNERS := tt ss_cold
 XCHECK := $(BUILD)/noise_xcheck
 
 noise-xcheck: all
 	@mkdir -p $(XCHECK)
-	@printf '%s\n' 'include = "signoff/nemra_sar.toml"' 'name = "noise_xcheck"' '' \
-	  '[[bench]]' 'name = "comp_noise_estimate"' 'deck = "benches/comp_noise.sp"' \
-	  'post = "tclsh scripts/comp_noise.tcl"' 'minutes = 10' '' \
-	  '[[bench]]' 'name = "noise_xcheck"' 'deck = "benches/noise_xcheck.sp"' \
-	  'post = "tclsh scripts/noise_xcheck.tcl"' 'minutes = 60' > $(XCHECK)/noise_xcheck.toml
-	@set -e; for corner in $(XCHECK_CORNERS); do \
-	  signoff sim $(XCHECK)/noise_xcheck.toml comp_noise_estimate --corner $$corner --schematic \
-	    --out $(XCHECK)/estimate.$$corner; \
-	  tclsh scripts/noise_xcheck.tcl sources \
-	    $(XCHECK)/estimate.$$corner/spec/comp_noise_estimate/$$corner/estimate.txt $(XCHECK)/sources.inc; \
-	  signoff sim $(XCHECK)/noise_xcheck.toml noise_xcheck --corner $$corner --schematic \
-	    --out $(XCHECK)/decisions.$$corner; \
+	@for corner in $(XCHECK_CORNERS); do \
+	  printf '%s\n' 'include = "signoff/nemra_sar.toml"' "name = \"noise_xcheck_$$corner\"" '' \
+	    '[[bench]]' 'name = "comp_noise_estimate"' 'deck = "benches/comp_noise.sp"' \
+	    'post = "tclsh scripts/comp_noise.tcl"' 'minutes = 10' '' \
+	    '[[bench]]' 'name = "noise_xcheck"' "deck = \"$(XCHECK)/noise_xcheck.$$corner.sp\"" \
+	    'post = "tclsh scripts/noise_xcheck.tcl"' 'minutes = 60' > $(XCHECK)/noise_xcheck.$$corner.toml; \
+	  sed 's|build/noise_xcheck/sources.inc|$(XCHECK)/sources.'$$corner'.inc|' benches/noise_xcheck.sp \
+	    > $(XCHECK)/noise_xcheck.$$corner.sp; \
 	done
+	@pids=""; for corner in $(XCHECK_CORNERS); do \
+	  ( set -e; \
+	    signoff sim $(XCHECK)/noise_xcheck.$$corner.toml comp_noise_estimate --corner $$corner --schematic \
+	      --out $(XCHECK)/estimate.$$corner; \
+	    tclsh scripts/noise_xcheck.tcl sources \
+	      $(XCHECK)/estimate.$$corner/spec/comp_noise_estimate/$$corner/estimate.txt $(XCHECK)/sources.$$corner.inc; \
+	    signoff sim $(XCHECK)/noise_xcheck.$$corner.toml noise_xcheck --corner $$corner --schematic \
+	      --out $(XCHECK)/decisions.$$corner ) > $(XCHECK)/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(patsubst %,$(XCHECK)/%.log,$(XCHECK_CORNERS)); exit $$status
 
 # Power of each block of sar_core at tt, outside CI. scripts/power_split.tcl
 # writes a copy of dc_codes whose blocks draw VDD through their own ammeters.

@@ -1,5 +1,6 @@
 array_mismatch: group capacitances of both arrays in one mismatch sample
 
+.option klu
 .include spice/cdac.spice
 
 * The top plates are held at VCM by the bench and VCM carries the AC

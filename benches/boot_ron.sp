@@ -44,7 +44,8 @@ XCORE vdd 0 vrefp vcm 0 vinp vinn 0 ckb 0
 save v(vinp) v(vinn) v(xcore.topp) v(xcore.topn)
 + @m.xcore.xsample_p.xms.msky130_fd_pr__nfet_01v8[id] @m.xcore.xsample_n.xms.msky130_fd_pr__nfet_01v8[id]
 + v(xcore.xsample_p.ct) v(xcore.xsample_p.cb) v(xcore.xsample_n.ct) v(xcore.xsample_n.cb)
-tran 100p 12.8u
+* A 1 ns step reads the on-resistance of a 100 ps step within 0.1 ohm.
+tran 1n 12.8u
 
 * ON-RESISTANCE 1 NS AFTER EACH STEP
 * Drain-source voltage over the drain current of MS, a few mV across the

@@ -19,6 +19,17 @@ VSN srcn 0 PWL(0 1.5 10n 1.5 11n 0.3)
 RSP srcp vinp 200
 RSN srcn vinn 200
 
+* STEP CONTROL
+* The tick sources drive nothing. Their edges are breakpoints every 5 ps, so
+* the step stays near 2 ps while the control nodes switch (the input step and
+* both sample edges) and grows to 100 ps elsewhere.
+VTICK_INPUT tick_input 0 PULSE(0 1 9.9n 5p 5p 5p 20p 130)
+VTICK_RISE tick_rise 0 PULSE(0 1 40n 5p 5p 5p 20p 175)
+VTICK_FALL tick_fall 0 PULSE(0 1 350n 5p 5p 5p 20p 250)
+RTICK_INPUT tick_input 0 1k
+RTICK_RISE tick_rise 0 1k
+RTICK_FALL tick_fall 0 1k
+
 * CONVERTER AS THE LOAD
 * Both switches sample onto the real arrays with every plate on VCM, and the
 * comparator stays in reset with its clock gated off.
@@ -36,10 +47,27 @@ save v(xcore.sample) v(vdd) v(vinp) v(vinn) v(xcore.topp) v(xcore.topn)
 + v(xcore.xsample_p.sb) v(xcore.xsample_p.si) v(xcore.xsample_p.g) v(xcore.xsample_p.ct) v(xcore.xsample_p.cb) v(xcore.xsample_p.p) v(xcore.xsample_p.x) v(xcore.xsample_p.x1)
 + v(xcore.xsample_n.sb) v(xcore.xsample_n.si) v(xcore.xsample_n.g) v(xcore.xsample_n.ct) v(xcore.xsample_n.cb) v(xcore.xsample_n.p) v(xcore.xsample_n.x) v(xcore.xsample_n.x1)
 
-* The step is held to 2 ps because the control nodes switch in tens of ps.
-* At the default step the trapezoidal rule clips their rail overshoot by
-* about 50 mV, and 1 ps gives the same figures as 2 ps within 1 mV.
-tran 50p 420n 0 2p
+* The control nodes switch in tens of ps. At a 50 ps step their rail
+* overshoot is clipped by about 50 mV, at 10 ps by 1 mV, and 1 ps gives the
+* same figures as 2 ps within 1 mV.
+tran 50p 420n 0 100p
+
+* FINE WINDOWS
+* A simulator that skips the tick breakpoints would clip the peaks silently,
+* so each window must hold at least one time point per 2 ps.
+compose window_start values 9.9e-9 40e-9 350e-9
+compose window_end values 12.5e-9 43.5e-9 355e-9
+let k = 0
+while k < 3
+  let inside = (time ge window_start[k]) * (time le window_end[k])
+  let fine_points = mean(inside)*length(inside)
+  let from = window_start[k]
+  if fine_points < (window_end[k] - from)/2e-12
+    echo "boot_stress: $&fine_points time points in the window from $&from s, the step is too coarse"
+    quit 1
+  end
+  let k = k + 1
+end
 
 define pmax(a,b) (a+b+abs(a-b))/2
 define dgs(d,g,s) pmax(pmax(abs(d-g),abs(g-s)),abs(d-s))

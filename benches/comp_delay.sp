@@ -1,6 +1,7 @@
 comp_delay: decision time at +1 mV and -1 mV
 
 .include benches/comp_stage.inc
+.option klu
 .param vin=1m
 
 * SUPPLIES AND CLOCK

@@ -11,15 +11,19 @@ comp_noise: input-referred noise of the comparator, estimated from .noise
 vdd vdd 0 {vdd}
 vrefp vrefp 0 {vref}
 vcm vcm 0 {vcm}
-vclk clk_src 0 pulse(0 {vdd} 5n 1n 1n 30.25n 62.5n)
+vclk clk_src 0 pulse(0 {vdd} 2.2n 1n 1n 30.25n 62.5n)
 rclk clk_src clk 50
 ven en 0 {vdd}
-vsample sample_source 0 pwl(0 {vdd} 1n {vdd} 2n 0)
+vsample sample_source 0 pwl(0 {vdd} 0.2n {vdd} 1.2n 0)
 rsample sample_source sample 50
 
 * INPUTS
-vp inp_src 0 dc 0.9 ac 1
-vn inn_src 0 dc 0.9
+* The differential part sits in sources of its own, because an altered
+* source value keeps six digits, too few for 0.9 V plus a few microvolts.
+vp inp_common 0 dc 0.9 ac 1
+vn inn_common 0 dc 0.9
+vdp inp_src inp_common dc 0
+vdn inn_common inn_src dc 0
 
 xstage vdd clk en sample inp_src inn_src q vrefp vcm comp_stage
 .ic v(q)=0
@@ -74,156 +78,284 @@ set clk1 = xstage.xcore.clk1
 set clk2 = xstage.xcore.clk2
 set topp = xstage.xcore.topp
 set topn = xstage.xcore.topn
-option noinit
+* The .noise and ac analyses solve the stage without the .ic on q, and with
+* any input off zero Newton needs more than the default 100 iterations there.
+* ngspice then fails gmin and source stepping and quietly falls back to a
+* transient operating point, which scripts/comp_noise.tcl rejects.
+option noinit itl1=1000
 save v(vdd) v($fp) v($fn) v($sp) v($sn) v($lp) v($ln) v($tail) v($clk1) v($clk2) v($topp) v($topn)
+echo "" > estimate.txt
 
 * SETTINGS
-* The test input and the injected charges keep the split at t_obs near 2 mV,
-* where the latch is still linear. t_obs is where the test input's split reaches
-* 1 mV, deep enough into regeneration that later noise hardly matters.
-* 24 instants cover CLK1 to t_obs, about 65 ps apart at ss_cold, which takes
-* about three minutes a corner. The sensitivities change slowly between them
-* except in regeneration, where the script integrates them as exponentials.
+* t_obs is where the split's gain to the input reaches gain_obs, deep enough
+* into regeneration that later noise hardly matters. The latch stays linear
+* to about 100 mV of split there, so the balance need only bring the split at
+* t_obs within split_limit, and each injection aims at target.
 setplot const
-let vtest = 2u
-let split_obs = 1m
-let target = 2m
-let low_limit = 0.2m
-let high_limit = 20m
+let t_end = 7n
+let window = 50m
+let least_difference = 0.2m
+let spacing = 5u
+let input_limit = 40m
+let gain_obs = 2000
+let split_limit = 20m
+let target = 15m
+let low_limit = 2m
+let high_limit = 90m
 let step_limit = 30m
 let width = 20p
-let points = 24
-set width = "$&width"
+let points = 12
+let missing = 1e9
 set step = 50p
+let vdd_value = missing
+set width = "$&width"
+set t_end = "$&t_end"
+set failed = 0
 
 * BALANCE
-* A drawn comparator can have an offset of its own, so every run is made
-* about the input that balances the decision. 15 halvings of 20 mV leave
-* 0.6 uV, which moves the split at t_obs by well under the 1 mV mark.
-setplot const
-let low = -10m
-let high = 10m
-let halving = 0
-while halving lt 15
+* Secant steps on the LP-LN split of the last two runs, taken at the latest
+* instant where both are still inside the linear window, so each step sees
+* more of the regeneration than the last. The balance is the last pair's zero
+* at t_obs, and the pair's difference gives the gain, which the first two
+* runs refer to the top plates.
+let input = 0
+let input_a = 0
+let run = 0
+let done = 0
+while done eq 0
   setplot const
-  let middle = (low + high)/2
-  let positive = 0.9 + middle/2
-  let negative = 0.9 - middle/2
-  alter vp dc = $&positive
-  alter vn dc = $&negative
-  tran $step 10n
+  let half_input = input/2
+  alter vdp dc = $&half_input
+  alter vdn dc = $&half_input
+  tran $step $t_end
+  let lp_end = missing
+  meas tran lp_end find v($lp) at=$t_end
+  set lp_end = "$&lp_end"
+  linearize v($lp) v($ln) v($topp) v($topn) v($clk1) v($clk2) v(vdd)
   let split = v($lp) - v($ln)
-  meas tran split_end find split at=9.9n
-  set split_end = "$&split_end"
-  setplot const
-  if $split_end gt 0
-    let high = middle
-  else
-    let low = middle
+  let top = v($topp) - v($topn)
+  set plot_b = $curplot
+  let top_here = missing
+  if run eq 0
+    let half = v(vdd)[0]/2
+    let edge = 0.9*v(vdd)[0]
+    let vdd_value = v(vdd)[0]
+    set vdd_value = "$&vdd_value"
+    let t_rise = missing
+    let t_start = missing
+    let t_clk2 = missing
+    meas tran t_rise when v($clk1)=half rise=1
+    meas tran t_start when v($clk1)=edge rise=1
+    meas tran t_clk2 when v($clk2)=half rise=1
+    set t_rise = "$&t_rise"
+    set t_start = "$&t_start"
+    set t_clk2 = "$&t_clk2"
   end
-  let halving = halving + 1
-  destroy all
+  meas tran top_here find top at=$t_start
+  set top_here = "$&top_here"
+  setplot const
+  let input_b = input
+  if run eq 0
+    set top_first = $top_here
+  end
+  if run eq 1
+    set top_second = $top_here
+  end
+  if $lp_end ge missing | $t_clk2 ge missing | $top_here ge missing
+    echo "balance run $&run gave no waveform: no figure"
+    set failed = 1
+    let done = 1
+  end
+  let input = 4m
+  if run gt 0 & done eq 0
+    let split_a = {$plot_a}.split
+    let split_b = {$plot_b}.split
+    let grid = {$plot_b}.time
+    let difference = split_b - split_a
+    let usable = (abs(split_a) lt window) & (abs(split_b) lt window) & (abs(difference) gt least_difference) & (grid gt $t_start)
+    if vecmax(usable) lt 0.5
+      echo "balance runs at $&input_a and $&input_b have no usable split: no figure"
+      set failed = 1
+      let done = 1
+    else
+      let index = vector(length(grid))
+      * Points where the two splits agree exactly are not usable, and are
+      * kept off zero only so that the division holds.
+      let crossing = input_a - split_a*(input_b - input_a)/(difference + (difference eq 0))
+      let gain_in = difference/(input_b - input_a)
+      let reached = usable & (abs(gain_in) ge gain_obs) & (grid gt $t_clk2)
+      if vecmax(reached) gt 0.5
+        let first = vecmin(index + (1 - reached)*1e9)
+        let t_obs = grid[first]
+        let balance = crossing[first]
+        let gain_input = gain_in[first]
+        let done = 1
+      else
+        let last = vecmax(usable*index)
+        let input = crossing[last]
+        if abs(input - input_b) lt spacing
+          if input ge input_b
+            let input = input_b + spacing
+          else
+            let input = input_b - spacing
+          end
+        end
+        if abs(input) gt input_limit | run ge 13
+          echo "no balance within $&input_limit after $&run runs: no figure"
+          set failed = 1
+          let done = 1
+        end
+      end
+    end
+  end
+  set plot_a = $plot_b
+  let input_a = input_b
+  let run = run + 1
 end
-let balance = (low + high)/2
-let positive = 0.9 + (balance + vtest)/2
-let negative = 0.9 - (balance + vtest)/2
+if $failed eq 1
+  echo "void" >> estimate.txt
+  quit
+end
+let top_ratio = ($top_second - $top_first)/4m
+let gain = gain_input/top_ratio
 let balance_uv = balance*1e6
-print balance_uv
+let balance_runs = run
+print balance_uv gain balance_runs
 set balance = "$&balance"
-set positive_test = "$&positive"
-set negative_test = "$&negative"
-let positive = 0.9 + balance/2
-let negative = 0.9 - balance/2
-set positive_balance = "$&positive"
-set negative_balance = "$&negative"
-
-* TEST INPUT
-alter vp dc = $positive_test
-alter vn dc = $negative_test
-tran $step 10n
-let half = v(vdd)[0]/2
-let edge = 0.9*v(vdd)[0]
-let vdd_value = v(vdd)[0]
-set vdd_value = "$&vdd_value"
-meas tran t_rise when v($clk1)=half rise=1
-meas tran t_start when v($clk1)=edge rise=1
-meas tran t_clk2 when v($clk2)=half rise=1
-let split = v($lp) - v($ln)
-let top = v($topp) - v($topn)
-meas tran t_obs when split=split_obs rise=1 from=t_clk2
-meas tran top_test find top at=t_start
-meas tran split_test find split at=t_obs
-set t_rise = "$&t_rise"
-set t_start = "$&t_start"
-set t_clk2 = "$&t_clk2"
 set t_obs = "$&t_obs"
-set top_test = "$&top_test"
-set split_test = "$&split_test"
+echo "gain $&gain" >> estimate.txt
+echo "t_obs $t_obs" >> estimate.txt
+echo "balance $balance" >> estimate.txt
 
 * BALANCED TRAJECTORY
-alter vp dc = $positive_balance
-alter vn dc = $negative_balance
 setplot const
-let t_stop = $t_obs + 50p
+let half_input = balance/2
+alter vdp dc = $&half_input
+alter vdn dc = $&half_input
+let t_stop = t_obs + 50p
 set t_stop = "$&t_stop"
 tran $step $t_stop
 set balanced = $curplot
 let split = v($lp) - v($ln)
-let top = v($topp) - v($topn)
+let split_base = missing
 meas tran split_base find split at=$t_obs
-meas tran top_base find top at=$t_start
 set split_base = "$&split_base"
-let gain = ($split_test - split_base)/($top_test - top_base)
-print gain
-echo "gain $&gain" > estimate.txt
-echo "t_obs $t_obs" >> estimate.txt
-echo "balance $balance" >> estimate.txt
-let dt = ($t_obs - 2*$width - $t_start)/(points - 1)
-if dt le 0
-  echo "t_obs comes before the first instant: no figure"
+setplot const
+if abs($split_base) gt split_limit
+  echo "the balanced split is $split_base at t_obs: no figure"
   echo "void" >> estimate.txt
 end
-set dt = "$&dt"
+
+* INSTANTS
+* Half of the weight spreads the instants evenly in time from the CLK1 edge
+* to the last injection, and half by the swing of TAIL, F, S and L, so they
+* crowd where the devices switch and the sensitivities change fastest.
+let t_last = t_obs - 2*width
+set t_last = "$&t_last"
+setplot $balanced
+linearize v($tail) v($fp) v($sp) v($lp)
+let activity = abs(deriv(v($tail))) + abs(deriv(v($fp))) + abs(deriv(v($sp))) + abs(deriv(v($lp)))
+let swing = integ(activity)
+let swing_start = missing
+let swing_last = missing
+meas tran swing_start find swing at=$t_start
+meas tran swing_last find swing at=$t_last
+let warp = 0.5*(time - $t_start)/($t_last - $t_start) + 0.5*(swing - swing_start)/(swing_last - swing_start)
+set warped = $curplot
+setplot const
+let instants = vector(points)
+let instants[0] = $t_start
+let instants[points - 1] = $t_last
+let index = 1
+while index lt points - 1
+  setplot const
+  let level = index/(points - 1)
+  set level = "$&level"
+  setplot $warped
+  let instant = missing
+  meas tran instant when warp=$level
+  set instant = "$&instant"
+  setplot const
+  if $instant ge missing
+    echo "no instant $&index: no figure"
+    echo "void" >> estimate.txt
+  end
+  let instants[index] = $instant
+  let index = index + 1
+end
 
 * SENSITIVITY
-* Each charge goes in with both signs and half the difference is kept, so
-* the extra breakpoints' own effect on the balanced transient cancels. From
-* t_obs backwards, each charge is scaled from the later instant's
-* sensitivity and retried at most twice to keep the split in the linear
-* window and the pair's own step under 30 mV. A node whose pair moves 3 mV
-* or more with the split still small hardly matters, and the small split is
-* kept.
-set signs = ( 1 -1 )
-foreach node f s l
+* Each instant has a reference run whose injection sources carry the
+* instant's breakpoints at zero current, since the breakpoints alone move the
+* split at t_obs by about half a millivolt. Each charge is scaled from the
+* later instant's sensitivity and retried once to keep the split in the
+* linear window and the pair's own step under 30 mV. A node whose pair moves
+* 3 mV or more with the split still small hardly matters, and the small split
+* is kept.
+set sources = ( fp fn sp sn lp ln )
+let charge_f = 1e-15
+let charge_s = 1e-16
+let charge_l = 1e-16
+let index = points - 1
+while index ge 0
   setplot const
-  let charge = 1e-17
-  let index = points - 1
-  while index ge 0
+  let instant = instants[index]
+  let t1 = instant
+  let t2 = instant + $width/2
+  let t_after = instant + $width
+  set t1 = "$&t1"
+  set t2 = "$&t2"
+  set t_after = "$&t_after"
+  foreach source $sources
+    alter @iinj_{$source}[pwl] = [ 0 0 $t1 0 $t2 0 $t_after 0 ]
+  end
+  tran $step $t_stop
+  let split = v($lp) - v($ln)
+  let split_ref = missing
+  meas tran split_ref find split at=$t_obs
+  set split_ref = "$&split_ref"
+  set reference = $curplot
+  foreach node f s l
+    setplot $reference
+    let pair = v(xstage.xcore.xcomparator.{$node}p) - v(xstage.xcore.xcomparator.{$node}n)
+    let pair_ref = missing
+    meas tran pair_ref find pair at=$t_after
+    set value = "$&pair_ref"
     setplot const
-    let instant = $t_start + index*$dt
-    let t_after = instant + $width
-    set t_after = "$&t_after"
+    let pair_ref_{$node} = $value
+  end
+  setplot const
+  if $split_ref ge missing | pair_ref_f ge missing | pair_ref_s ge missing | pair_ref_l ge missing
+    echo "no reference run at $&instant: no figure"
+    echo "void" >> estimate.txt
+  end
+  foreach node f s l
+    setplot const
+    let charge = charge_{$node}
     let tries = 0
     let done = 0
     while done eq 0
-      foreach polarity 1 2
-        setplot const
-        let peak = $signs[$polarity]*2*charge/$width
-        let t1 = instant
-        let t2 = instant + $width/2
-        alter @iinj_{$node}p[pwl] = [ 0 0 $&t1 0 $&t2 $&peak $t_after 0 ]
-        alter @iinj_{$node}n[pwl] = [ 0 0 $&t1 0 $&t2 $&peak $t_after 0 ]
-        tran $step $t_stop
-        let split = v($lp) - v($ln)
-        let pair = v(xstage.xcore.xcomparator.{$node}p) - v(xstage.xcore.xcomparator.{$node}n)
-        meas tran split_inj find split at=$t_obs
-        meas tran pair_inj find pair at=$t_after
-        set split_$polarity = "$&split_inj"
-        set pair_$polarity = "$&pair_inj"
-      end
       setplot const
-      let delta = ($split_1 - $split_2)/2
-      let pair_step = ($pair_1 - $pair_2)/2
+      let peak = 2*charge/$width
+      set peak = "$&peak"
+      alter @iinj_{$node}p[pwl] = [ 0 0 $t1 0 $t2 $peak $t_after 0 ]
+      alter @iinj_{$node}n[pwl] = [ 0 0 $t1 0 $t2 $peak $t_after 0 ]
+      tran $step $t_stop
+      let split = v($lp) - v($ln)
+      let pair = v(xstage.xcore.xcomparator.{$node}p) - v(xstage.xcore.xcomparator.{$node}n)
+      let split_inj = missing
+      let pair_inj = missing
+      meas tran split_inj find split at=$t_obs
+      meas tran pair_inj find pair at=$t_after
+      set split_inj = "$&split_inj"
+      set pair_inj = "$&pair_inj"
+      setplot const
+      if $split_inj ge missing | $pair_inj ge missing
+        echo "injection on $node at $&instant gave no waveform: no figure"
+        echo "void" >> estimate.txt
+      end
+      let delta = $split_inj - $split_ref
+      let pair_step = $pair_inj - pair_ref_{$node}
       set delta = "$&delta"
       set pair_step = "$&pair_step"
       let tries = tries + 1
@@ -232,7 +364,7 @@ foreach node f s l
       if size le high_limit & moved le step_limit & (size ge low_limit | moved ge step_limit/10)
         let done = 1
       end
-      if tries ge 3
+      if tries ge 2
         let done = 1
       end
       if done eq 0
@@ -252,12 +384,15 @@ foreach node f s l
       let pair_gain = $delta/$pair_step
       set sampled_{$node} = "$&pair_gain"
     end
-    let sensitivity = abs($delta)/(2*charge)
-    let charge = target/max(sensitivity, 1e10)
-    let index = index - 1
+    let sensitivity = abs($delta)/charge
+    let charge_{$node} = target/max(sensitivity, 1e10)
+    alter @iinj_{$node}p[pwl] = [ 0 0 $t1 0 $t2 0 $t_after 0 ]
+    alter @iinj_{$node}n[pwl] = [ 0 0 $t1 0 $t2 0 $t_after 0 ]
   end
-  alter @iinj_{$node}p[pwl] = [ 0 0 1 0 ]
-  alter @iinj_{$node}n[pwl] = [ 0 0 1 0 ]
+  let index = index - 1
+end
+foreach source $sources
+  alter @iinj_{$source}[pwl] = [ 0 0 1 0 ]
 end
 
 * DENSITIES ALONG THE BALANCED TRAJECTORY
@@ -279,9 +414,10 @@ setplot const
 let index = -1
 while index lt points
   setplot const
-  let instant = $t_start + index*$dt
   if index lt 0
     let instant = $t_rise - 0.5n
+  else
+    let instant = instants[index]
   end
   set instant = "$&instant"
   setplot $balanced

@@ -1,4 +1,5 @@
 model_charge: top-plate charge against top-plate voltage, sar_core at the sampling instant
+.option klu
 .include spice/sar_core.spice
 .include spice/cdac.spice
 

@@ -1,7 +1,8 @@
 noise_xcheck: decisions with seeded device noise, to check comp_noise
 
 * Outside CI. build/noise_xcheck/sources.inc is written from one comp_noise
-* run by scripts/noise_xcheck.tcl: a seeded Gaussian current across each
+* run (make noise-xcheck gives each corner a copy of this deck with its own
+* file) by scripts/noise_xcheck.tcl: a seeded Gaussian current across each
 * device, sized from the densities that comp_noise read, and the inputs and
 * run count as DC sources that the control section reads back.
 
@@ -12,15 +13,19 @@ noise_xcheck: decisions with seeded device noise, to check comp_noise
 vdd vdd 0 {vdd}
 vrefp vrefp 0 {vref}
 vcm vcm 0 {vcm}
-vclk clk_src 0 pulse(0 {vdd} 5n 1n 1n 30.25n 62.5n)
+vclk clk_src 0 pulse(0 {vdd} 2.2n 1n 1n 30.25n 62.5n)
 rclk clk_src clk 50
 ven en 0 {vdd}
-vsample sample_source 0 pwl(0 {vdd} 1n {vdd} 2n 0)
+vsample sample_source 0 pwl(0 {vdd} 0.2n {vdd} 1.2n 0)
 rsample sample_source sample 50
 
 * INPUTS
-vp inp_src 0 dc 0.9
-vn inn_src 0 dc 0.9
+* The same sources and timing as benches/comp_noise.sp, whose instants the
+* sources file follows.
+vp inp_common 0 dc 0.9
+vn inn_common 0 dc 0.9
+vdp inp_src inp_common dc 0
+vdn inn_common inn_src dc 0
 
 xstage vdd clk en sample inp_src inn_src q vrefp vcm comp_stage
 .ic v(q)=0
@@ -43,6 +48,8 @@ let level3 = v(xcheck_level3)
 let level4 = v(xcheck_level4)
 set runs = "$&runs"
 set t_end = "$&t_end"
+let t_stop = t_end + 50p
+set t_stop = "$&t_stop"
 set resolved = "$&resolved"
 set levels = ( "$&level1" "$&level2" "$&level3" "$&level4" )
 echo "" > decisions.txt
@@ -55,14 +62,15 @@ set failed = 0
 foreach level 1 2 3 4
   setplot const
   let input = $levels[$level]
-  let positive = 0.9 + input/2
-  let negative = 0.9 - input/2
-  alter vp dc = $&positive
-  alter vn dc = $&negative
+  let half_input = input/2
+  alter vdp dc = $&half_input
+  alter vdn dc = $&half_input
   let ones = 0
   let run = 0
   while run lt $runs
-    tran 50p $t_end
+    * The transient runs one step past the decision, since its last point
+    * can fall a rounding short of t_end.
+    tran 50p $t_stop
     let split = v($lp) - v($ln)
     let split_end = 1e9
     meas tran split_end find split at=$t_end

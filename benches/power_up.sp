@@ -1,4 +1,5 @@
 nemra-sar first conversions after a supply ramp
+.option klu
 .include spice/sar_core.spice
 .include spice/cdac.spice
 .include spice/sar_digital.spice
@@ -39,7 +40,9 @@ xlogic clk rst_n cmp sample cmp_en
 + dnn8 dnn7 dnn6 dnn5 dnn4 dnn3 dnn2 dnn1 dnn0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc sar_digital
 
-.tran 0.2n 2600n
+* Internal steps may reach 2 ns between events. Clock edges and decisions
+* force shorter ones, and the codes are those of 0.2 ns steps.
+.tran 1n 2600n 0 2n
 
 .control
 save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

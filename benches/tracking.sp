@@ -32,7 +32,7 @@ xcore vdd 0 vrefp vcm vrefn vinp vinn low sample low
 + low low low low low low low low low
 + cmp sar_core
 
-.tran 0.1n 640n
+.tran 0.1n 640n 0 0.25n
 
 .control
 save v(vdd) v(xcore.topp) v(xcore.topn) v(xcore.sample)

@@ -322,3 +322,58 @@ Switch parameters missing from the netlist
   The first netlist of cdac_switch had no WP, WN or WM on its .subckt line,
   so instances with widths did not run. xschem writes the symbol's format
   tokens on a top-level .subckt line, so the defaults now stand there.
+
+Verification
+------------
+
+CI over its time budget
+  A clean-clone ``.ci/run`` with an empty HOME took 32 minutes and 195
+  core-minutes on 8 cores and failed, because comp_noise at tt in the
+  comparator's configuration reached its 10-minute time-out while the tests
+  and both configurations shared the cores. Pinned to two cores it failed
+  after 173 minutes. Three causes stood out when each bench was timed alone
+  at one corner: comp_noise made about 160 transients a run (150 s at
+  ss_hot), boot_stress ran at a 2 ps step (467 s at ff_hot) and dc_codes at
+  a 0.2 ns step (174 s at tt), and every configuration and the tests asked
+  for every core at once, so on two cores each simulation ran at a third of
+  its speed against a wall-clock time-out. The benches were made cheaper
+  without dropping a row, corner, sample, fault or test (doc/results.rst,
+  CI time), and ``make check`` now gives each of its three jobs its own
+  share of the cores.
+
+Noise estimate void on comparators with offset
+  Over six mismatch samples each at ss_cold and ss_hot, seven comp_noise
+  runs gave no figure. Two faults were found in the deck:
+
+  * The input was set by altering vp and vn to 0.9 V plus half the input,
+    and an altered value keeps six digits, so each source moved in 1 uV
+    steps. That is as large as the 2 uV test input that set the gain, and
+    the breakpoints of the injection sources moved the split at t_obs by a
+    further 0.5 mV, so the balanced run could sit several millivolts of split
+    away from balance and the gain came out negative. The bisection's
+    ±10 mV bracket was not checked either, and on a copy with 10 mV of
+    offset the old deck stopped at 9.985 mV and read a gain of about 520
+    against 2200 without an error.
+  * The ``.noise`` and ``ac`` analyses solve the operating point without the
+    ``.ic`` on the SR latch, and with any input off zero Newton needs more
+    than 100 iterations there. ngspice then fell back to a transient
+    operating point, which at a 1 kHz start runs 100 us and never finished
+    in time. On a copy with C1 and C2 doubled it read a sampled part of 35 V
+    from the fallback state.
+
+  The differential input now sits in sources of its own, the balance is a
+  secant search on the continuous LP-LN split, the operating point gets
+  1000 iterations, and scripts/comp_noise.tcl gives no figure when run.log
+  shows a transient operating point, failed stepping, a timestep too small
+  or a singular matrix. A test plants ±10 mV of offset and gets the nominal
+  noise within 4%, and the row noise_mismatch holds ten mismatch samples at
+  ss_hot, whose balances run from -6.9 to +7.3 mV.
+
+Sampled distortion read through the time step
+  boot_thd ran at a 1 ns step since the real load made a 100 ps step too
+  slow (Bootstrap switch, above), and read -82.55 dBc at tt. With time
+  points forced below 100 ps only around the end of tracking and a 10 ns
+  step elsewhere, a 32-point record reads -89.20 dBc at tt against
+  -89.19 dBc for a 100 ps step throughout (868 s, ``signoff sim`` at tt).
+  The 1 ns record's spectrum was full of spurs at -89 to -98 dBc in the odd
+  bins, so most of the old tt figure was step error.

@@ -11,15 +11,28 @@ The estimate
 ------------
 
 comp_noise follows one decision of the comparator as sar_core drives it,
-with the input at the value that balances the decision (the drawn
-comparator has an offset of its own). Along that decision it measures two
-things at 24 instants from the CLK1 edge to ``t_obs``, the time at which a
-2 uV input has carried the LP-LN split to 1 mV:
+with the input at the value that balances the decision (every comparator
+has an offset of its own, up to about 18 mV over mismatch). The balance is
+found by secant steps on the LP-LN split, which is continuous in the input.
+Each step pairs the last two transients and takes their zero at the latest
+instant where both splits are still within 50 mV, so every step sees more of
+the regeneration than the last. Four to ten transients are usual, and the
+search gives up after 14 or beyond 40 mV. ``t_obs`` is the first instant
+after CLK2 at which the last pair's split has a gain of 2000 to the input,
+and the pair gives that gain.
+
+Along the balanced decision the deck measures two things at 12 instants from
+the CLK1 edge to ``t_obs``. Half of their placement is even in time and half
+follows the swing of TAIL, F, S and L, so they crowd where the devices
+switch:
 
 - the sensitivity of the split at ``t_obs`` to a small differential charge
-  on FP/FN, SP/SN or LP/LN, from two transients per node pair and instant
-  (the charge with each sign), with the charge rescaled until the split
-  stays between 0.2 and 20 mV;
+  on FP/FN, SP/SN or LP/LN, from one transient per node pair and instant,
+  taken against a reference transient that carries the same injection
+  breakpoints at zero current. The charge aims at 15 mV of split and is
+  rescaled once if the split falls outside 2 to 90 mV. The latch is linear
+  well past that (a 90 mV response reverses its sign with the charge to
+  0.1%);
 - the drain noise density of every device at 1 GHz, from ``.noise`` on a
   copy of the comparator whose nets are all held at the transient's values
   at that instant. Seven sums of the hold sources' currents separate the
@@ -32,6 +45,22 @@ leave on F, S and L when CLK1 rises, taken from ``.noise`` in the reset
 state and weighted by the split's gain to each pair at the first instant.
 The tracking kT/C of the two top plates is printed on its own (ktc_uv) and
 is not part of noise_uv.
+
+A few details keep the estimate sound for any comparator:
+
+- The differential input sits in sources of its own (vdp, vdn). An altered
+  source value keeps six significant digits, so 0.9 V plus half the input
+  moved in steps of 1 uV and the input in steps of 2 uV, as large as the
+  test step with which the earlier deck measured the gain.
+- Breakpoints alone move the split at ``t_obs`` by about 0.5 mV, so every
+  injection is compared with a reference that has the same breakpoints.
+- The ``.noise`` and ``ac`` analyses solve the stage without the ``.ic`` on
+  the SR latch. With any input off zero, Newton needs more than ngspice's
+  default 100 iterations there, and ngspice then falls back to a transient
+  operating point after gmin and source stepping fail. The deck raises
+  ``itl1`` to 1000, and scripts/comp_noise.tcl fails a run whose log shows a
+  transient operating point, failed source stepping, a timestep too small or
+  a singular matrix.
 
 The transient cross-check
 -------------------------
@@ -52,8 +81,10 @@ decision draws fresh values and a rerun repeats exactly.
 Results
 -------
 
-Both methods were run on the schematic of the comparator and skew cell. The
-estimate's parts are in uV at the input. The reset part is almost all
+Both methods were run on the schematic of the comparator and skew cell, by
+``make noise-xcheck`` on the working tree on top of commit 46beb74, with C1
+and C2 at 5.5 um by 5.5 um (build/spice/comparator.spice, md5 a9681f13).
+The estimate's parts are in uV at the input. The reset part is almost all
 sampled noise, since the reset devices' own noise after release adds a few
 uV at most.
 
@@ -64,32 +95,32 @@ uV at most.
      - tt
      - ss_cold
    * - comp_noise preamp_uv
-     - 171.3
-     - 124.1
+     - 152.6
+     - 111.3
    * - comp_noise intermediate_uv
-     - 107.9
-     - 131.3
+     - 87.1
+     - 104.0
    * - comp_noise latch_uv
-     - 227.8
-     - 470.4
+     - 220.5
+     - 464.5
    * - comp_noise tail_uv
-     - 622.8
-     - 1551.5
+     - 588.4
+     - 1419.4
    * - comp_noise reset_uv
-     - 320.0
-     - 556.7
+     - 311.5
+     - 539.2
    * - comp_noise noise_uv
-     - 763.7
-     - 1723.6
+     - 723.0
+     - 1595.1
    * - transient sigma, uV
-     - 782.0
-     - 2048.5
+     - 638.0
+     - 1992.2
    * - 95% interval, uV
-     - 641.2 to 977.8
-     - 1679.6 to 2625.6
+     - 523.1 to 817.7
+     - 1593.4 to 2553.5
    * - transient over estimate
-     - 1.02
-     - 1.19
+     - 0.88
+     - 1.25
 
 The positive decisions out of 50 were:
 
@@ -100,21 +131,30 @@ The positive decisions out of 50 were:
      - tt
      - ss_cold
    * - -1.5 times the estimate
+     - 4
      - 5
-     - 6
    * - -0.5 times the estimate
-     - 14
-     - 21
+     - 19
+     - 16
    * - 0.5 times the estimate
-     - 36
-     - 35
+     - 39
+     - 38
    * - 1.5 times the estimate
-     - 47
-     - 46
+     - 49
+     - 42
 
-The two methods agree within the factor of 1.5 at both corners, and the
-transient reads higher at both. The fitted offsets of the transient (-38
-and -297 uV) are small against its sigma.
+The two methods agree within the factor of 1.5 at both corners. The
+estimate lies inside the transient's interval at tt and just above its
+lower end at ss_cold. The fitted offsets of the transient (-164 and -17 uV)
+are small against its sigma.
+
+The earlier deck, which bisected the balance and injected at 24 instants
+with both signs, read 763.7 uV at tt and 1723.6 uV at ss_cold on the same
+netlists, and its transients gave 782.0 and 2048.5 uV. The present deck
+reads 5% and 7% lower. Most of the difference is in the preamp and
+intermediate parts, whose integrands are flat and then fall within about
+150 ps as F collapses, and 12 instants leave that edge to log-linear
+interpolation, which under-reads it.
 
 At both corners most of the estimate comes from the CLK2 tails M11 and M12.
 The split's sensitivity to charge on SP and SN peaks in the first 100 to
@@ -125,8 +165,8 @@ has reached the latch by then.
 Extracted cells
 ---------------
 
-The same two steps were repeated with the comparator and skew cell
-simulated from their extracted layouts (the sources of commit 6bd21ef,
+The earlier deck was also run with the comparator and skew cell simulated
+from their extracted layouts (the sources of commit 6bd21ef,
 signoff sim without ``--schematic``, outputs in
 build/noise_xcheck/ext_estimate.CORNER and ext_decisions.CORNER). The
 drawn skew cell fires CLK2 after F has collapsed, so both methods read far
@@ -151,39 +191,31 @@ less than on the schematic.
      - 0.78
      - 1.13
 
-The two methods agree within the factor of 1.5 here too. At tt the
-estimate lies 28% above the transient, just over the top of its interval,
-which errs on the safe side for the row.
+The two methods agreed within the factor of 1.5 there too. At tt the
+estimate lay 28% above the transient, just over the top of its interval.
+This pair has not been repeated with the present deck, which reads 342.5 uV
+at tt and 319.7 uV at ss_cold on the extracted cells.
 
 Commands
 --------
 
-The runs were made on the schematic netlists in the working tree on top of
-commit 860f680 (``Name the run of the power-up codes``), with C1 and C2 at
-5.5 um by 5.5 um (build/spice/comparator.spice, md5 a9681f13). For each
-CORNER of tt and ss_cold:
+``make noise-xcheck`` writes a configuration for each corner that includes
+the sign-off configuration and adds the two benches with their post
+scripts, and a copy of benches/noise_xcheck.sp that includes that corner's
+own sources file. The two corners then run side by side, each in three
+steps (CORNER is tt or ss_cold):
 
 .. code-block:: sh
 
-   signoff sim build/noise/xcheck.toml comp_noise_estimate --corner CORNER \
-       --schematic --out build/noise/final/estimate.CORNER
+   signoff sim build/noise_xcheck/noise_xcheck.CORNER.toml comp_noise_estimate \
+       --corner CORNER --schematic --out build/noise_xcheck/estimate.CORNER
    tclsh scripts/noise_xcheck.tcl sources \
-       build/noise/final/estimate.CORNER/spec/comp_noise_estimate/CORNER/estimate.txt \
-       build/noise_xcheck/sources.inc
-   signoff sim build/noise/xcheck.toml noise_xcheck --corner CORNER \
-       --schematic --out build/noise_xcheck/decisions.CORNER
+       build/noise_xcheck/estimate.CORNER/spec/comp_noise_estimate/CORNER/estimate.txt \
+       build/noise_xcheck/sources.CORNER.inc
+   signoff sim build/noise_xcheck/noise_xcheck.CORNER.toml noise_xcheck \
+       --corner CORNER --schematic --out build/noise_xcheck/decisions.CORNER
 
-These estimates were made while comp_noise injected each charge with one
-sign only. The deck as it stands, with both signs, gave the same figures
-within 0.05% (763.7 uV at tt and 1723.6 uV at ss_cold, in
-build/noise/final2).
-
-build/noise/xcheck.toml includes the sign-off configuration and adds the
-two benches with their post scripts. ``make noise-xcheck`` writes the same
-configuration to build/noise_xcheck/noise_xcheck.toml and runs the same
-three steps. A cross-check takes about 12 minutes of one core, and the
-corners run one after the other because the deck includes the one sources
-file.
+Each corner's output goes to build/noise_xcheck/CORNER.log.
 
 Limits
 ------

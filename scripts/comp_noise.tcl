@@ -220,6 +220,23 @@ proc comp_noise::estimate {data} {
     return $result
 }
 
+# ngspice falls back to a transient operating point when gmin and source
+# stepping fail, and the run goes on from a state that need not be a DC
+# solution, so its log is read for that and for a stalled transient.
+proc comp_noise::check_log {path} {
+    set text [post_input::read $path comp_noise {simulation log}]
+    foreach {pattern what} {
+        {transient op started} {fell back to a transient operating point}
+        {source stepping failed} {found no operating point}
+        {timestep too small} {stalled in a transient}
+        {singular matrix} {met a singular matrix}
+    } {
+        if {[string first $pattern [string tolower $text]] >= 0} {
+            error "comp_noise: the run $what (see $path)"
+        }
+    }
+}
+
 # The tracking kT/C of the two plates, each of the measured capacitance.
 proc comp_noise::ktc {capacitance celsius} {
     if {$capacitance <= 0 || $celsius < -273.15} {
@@ -235,6 +252,7 @@ proc comp_noise::main {argv} {
         error "comp_noise: SIGNOFF_TEMP is not set, so kT/C has no temperature"
     }
     set data [read_estimate $path]
+    check_log [file join [file dirname $path] run.log]
     set figures [estimate $data]
     dict set figures ktc_uv [ktc [dict get $data capacitance] $env(SIGNOFF_TEMP)]
     foreach name {preamp_uv intermediate_uv latch_uv tail_uv reset_uv sampled_uv noise_uv ktc_uv} {

@@ -42,10 +42,16 @@ close $channel
 # A test file that stops with an error runs none of its remaining cases, so
 # it fails the run whatever the counts say.
 set file_errors {}
+set file_times {}
 rename ::source ::tcltest_source
 proc ::source {args} {
     set path [lindex $args end]
-    if {[catch {uplevel 1 [list ::tcltest_source {*}$args]} message options]} {
+    set started [clock milliseconds]
+    set status [catch {uplevel 1 [list ::tcltest_source {*}$args]} message options]
+    if {[file extension $path] eq ".test"} {
+        lappend ::file_times [file tail $path] [expr {([clock milliseconds] - $started) / 1000.0}]
+    }
+    if {$status} {
         if {[file extension $path] eq ".test"} {
             lappend ::file_errors "[file tail $path]: $message"
         }
@@ -69,6 +75,9 @@ foreach name [dict keys $listed] {
     if {$name ni $failed_names} {
         puts "tests: listed miss $name did not fail in this run"
     }
+}
+foreach {name seconds} $file_times {
+    puts [format "tests: %-22s %6.1f s" $name $seconds]
 }
 foreach error $file_errors {
     puts "tests: file error in $error"

@@ -11,7 +11,7 @@ set logs [dict create]
 # The bench's measure and sources on resistors of known value in place of
 # the switches (tests/cases/boot_ron_resistor.sp), and two short runs of the
 # real switches on the first level (tests/cases/boot_ron_current.sp). The
-# bench itself takes several minutes, so it runs in signoff alone.
+# bench itself runs in signoff alone.
 proc prepare {} {
     global folder netlists logs
     file delete -force $folder

@@ -124,21 +124,25 @@ proc settings {multiplier offset flip} {
 }
 
 # RUNS
-# The bench's measure on node voltages of known value. The bench itself
-# takes about ten minutes, so it runs in signoff alone.
+# The bench's measure and step control on node voltages of known value, and
+# once without the tick sources. The bench itself runs in signoff alone.
+set ticks {VTICK_INPUT VTICK_RISE VTICK_FALL RTICK_INPUT RTICK_RISE RTICK_FALL}
+
 proc prepare {} {
-    global folder netlists logs
+    global folder netlists logs ticks
     file delete -force $folder
-    set nodes [slip::measure_deck [file join $folder benches_nodes] boot_stress boot_stress_nodes.sp]
-    set missing [slip::measure_deck [file join $folder benches_missing] boot_stress boot_stress_nodes.sp]
+    set nodes [slip::measure_deck [file join $folder benches_nodes] boot_stress boot_stress_nodes.sp $ticks]
+    set missing [slip::measure_deck [file join $folder benches_missing] boot_stress boot_stress_nodes.sp $ticks]
     slip::edit [file join $missing boot_stress.sp] {^vx1 .*$} {}
+    set coarse [slip::measure_deck [file join $folder benches_coarse] boot_stress boot_stress_nodes.sp]
     set logs [slip::simulate $folder [list \
         [list rest boot_stress $netlists $nodes {}] \
         [list growing boot_stress $netlists $nodes [settings 1 0 0]] \
         [list shrinking boot_stress $netlists $nodes [settings 20 20 0]] \
         [list scrambled boot_stress $netlists $nodes [settings 5 3 1]] \
         [list shuffled boot_stress $netlists $nodes [settings 8 1 0]] \
-        [list missing boot_stress $netlists $missing {}]]]
+        [list missing boot_stress $netlists $missing {}] \
+        [list coarse boot_stress $netlists $coarse [settings 1 0 0]]]]
     llength [dict keys $logs]
 }
 
@@ -158,7 +162,7 @@ proc mismatches {name levels} {
 
 test runs {every run finished with a log} -body {
     prepare
-} -result 6
+} -result 7
 
 test every-device {every device of the switch and both dummies stand behind a figure} -body {
     set covered [concat {*}[dict values $covers]]
@@ -196,5 +200,11 @@ test shuffled {levels in another order give every figure} -body {
 test missing-node {a deck without x1 fails the run} -body {
     list [slip::failed missing] [regexp {vmax_v=} [lindex [dict get $slip::outcomes missing] 1]]
 } -result {1 0}
+
+# STEP CONTROL
+test coarse-step {a deck without the tick sources fails the run} -body {
+    list [slip::failed coarse] [regexp {step is too coarse} [dict get $logs coarse]] \
+        [regexp {vmax_v=} [lindex [dict get $slip::outcomes coarse] 1]]
+} -result {1 1 0}
 
 cleanupTests

@@ -3,7 +3,11 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts boot_thd.tcl]
+source [file join $root tests cases comparator_slip.tcl]
 set cases [file join $root tests cases]
+set folder [file join $root build tests boot_thd]
+set netlists [file join $root build spice]
+set logs [dict create]
 
 # Each tone is {bin dBc phase} against a 1.07 V fundamental in the given bin.
 proc record {count bin tones} {
@@ -21,6 +25,38 @@ proc record {count bin tones} {
     return $values
 }
 
+# RUNS
+# The bench's clock period, step control and sampling on top plates that
+# follow a sine of known harmonics (tests/cases/boot_thd_sources.sp), and once
+# without the tick source. The configuration lists boot_thd without its post
+# script, so the test reads the record itself.
+proc prepare {} {
+    global root folder netlists logs
+    file delete -force $folder
+    set ticked [slip::measure_deck [file join $folder benches_ticked] boot_thd boot_thd_sources.sp {.param VTICK RTICK}]
+    set plain [slip::measure_deck [file join $folder benches_plain] boot_thd boot_thd_sources.sp {.param}]
+    set shared $slip::config
+    set slip::config [file join $root tests cases boot_thd_sources.toml]
+    set status [catch {slip::simulate $folder [list \
+        [list pure boot_thd $netlists $ticked {}] \
+        [list third boot_thd $netlists $ticked {third=1e-3}] \
+        [list coarse boot_thd $netlists $plain {}]]} result]
+    set slip::config $shared
+    if {$status} {
+        error $result
+    }
+    set logs $result
+    llength [dict keys $logs]
+}
+
+proc simulated {name} {
+    set found [glob -nocomplain [file join $::folder run_$name spec boot_thd * boot_thd_record.txt]]
+    if {[llength $found] != 1} {
+        error "boot_thd.test: run $name left no single record"
+    }
+    boot_thd::analyze [boot_thd::read_record [lindex $found 0]]
+}
+
 proc figure {figures name} {
     format %.2f [dict get $figures $name]
 }
@@ -28,6 +64,26 @@ proc figure {figures name} {
 proc near {value target tolerance} {
     expr {abs($value - $target) <= $tolerance}
 }
+
+test runs {every run finished with a log} -body {
+    prepare
+} -result 3
+
+# BENCH SAMPLING
+test bench-pure {the bench reads a pure tone in bin 15 of 32 at its full 1.07 V} -body {
+    set figures [simulated pure]
+    list [expr {[dict get $figures worst_harmonic_dbc] < -120}] [dict get $figures fundamental_bin] \
+        [format %.3f [dict get $figures fundamental_v]]
+} -result {1 15 1.070}
+
+test bench-third {the bench reads a -60 dBc third harmonic on the plates as -60 dBc} -body {
+    set figures [simulated third]
+    list [figure $figures worst_harmonic_dbc] [dict get $figures worst_order]
+} -result {-60.00 3}
+
+test bench-coarse {a deck without the tick source fails the run} -body {
+    list [slip::failed coarse] [regexp {step is too coarse} [dict get $logs coarse]]
+} -result {1 1}
 
 # KNOWN ANSWERS
 test pure-sine {a pure sine has no harmonic above the rounding floor} -body {
@@ -40,6 +96,13 @@ test third-sixty {a -60 dBc third harmonic reads -60, folded from bin 93 to bin 
     list [near [dict get $figures worst_harmonic_dbc] -60 0.5] [near [dict get $figures thd_dbc] -60 0.5] \
         [dict get $figures worst_order]
 } -result {1 1 3}
+
+test bench-record {in the bench's 32 samples with the tone in bin 15, harmonics 2 to 5 fold to bins 2, 13, 4 and 11} -body {
+    lmap order {2 3 4 5} {
+        set figures [boot_thd::analyze [record 32 15 [list [list [expr {15 * $order}] -70 0.5]]]]
+        list [figure $figures worst_harmonic_dbc] [dict get $figures worst_order]
+    }
+} -result {{-70.00 2} {-70.00 3} {-70.00 4} {-70.00 5}}
 
 test second-forty {a -40 dBc second harmonic reads -40} -body {
     set figures [boot_thd::analyze [record 128 63 {{126 -40 2.0}}]]

@@ -138,6 +138,19 @@ test file-no-capacitance {an estimate without a positive capacitance fails} -set
     removeFile comp_noise_zero.txt
 } -returnCodes error -match glob -result {*no capacitance*}
 
+# SIMULATION LOG
+test log-clean {a log with a direct operating point passes} -body {
+    comp_noise::check_log [case comp_noise_clean.log]
+} -result {}
+
+test log-fallback {a log with a transient operating point fails} -body {
+    comp_noise::check_log [case comp_noise_fallback.log]
+} -returnCodes error -match glob -result {*transient operating point*}
+
+test log-absent {an absent log fails} -body {
+    comp_noise::check_log [case comp_noise_absent.log]
+} -returnCodes error -match glob -result {*no simulation log*}
+
 # CROSS-CHECK FIT
 # Counts of 50 decisions at 0.1 mV offset and 1 mV sigma, rounded.
 test fit-known {the fitted sigma holds 1 mV inside its interval} -body {
@@ -199,45 +212,109 @@ test sampled-switch {a 1 pF capacitor behind an on switch samples about kT/C} -b
     expr {$ratio > 0.85 && $ratio < 1.1 ? "near" : "ratio $ratio"}
 } -result near
 
-# Both runs go in parallel and take about two minutes at tt.
-test double-cf {doubling C_F lowers the preamp part by about sqrt(2)} -body {
+# COMPARATOR COPIES
+# The schematic comparator as it is, with C1 and C2 repeated, and with a DC
+# source of +10 or -10 mV between INP and the gate of M1. The four runs go two
+# at a time (TEST_JOBS at a time, where set) at tt, and each test reads the
+# figures it needs from them.
+set copies [dict create]
+
+proc comparator_copy {name} {
+    global root
     set netlist [file join $root build spice comparator.spice]
-    set copy [file join $root build noise_cases comparator_double_cf.spice]
     set text [post_input::read $netlist comp_noise.test {comparator netlist}]
     set lines {}
-    set repeated 0
+    set edited 0
     foreach line [split $text \n] {
-        lappend lines $line
-        if {[regexp -nocase {^(XC\d+)( +(FP|FN) +VSS +sky130_fd_pr__cap_mim_m3_1 .*)$} $line -> name rest]} {
-            lappend lines "${name}_double$rest"
-            incr repeated
+        switch -- $name {
+            double_cf {
+                lappend lines $line
+                if {[regexp -nocase {^(XC\d+)( +(FP|FN) +VSS +sky130_fd_pr__cap_mim_m3_1 .*)$} $line -> device rest]} {
+                    lappend lines "${device}_double$rest"
+                    incr edited
+                }
+            }
+            raised - lowered {
+                if {[regexp {^(XM1\s+\S+\s+)(\S+)(.*)$} $line -> head gate rest]} {
+                    set shift [expr {$name eq "raised" ? "10m" : "-10m"}]
+                    lappend lines "vshift gate_shifted $gate $shift" "${head}gate_shifted$rest"
+                    incr edited
+                } else {
+                    lappend lines $line
+                }
+            }
+            default {
+                error "no comparator copy named $name"
+            }
         }
     }
-    if {$repeated != 2} {
-        error "found $repeated MIM capacitors on FP and FN in $netlist"
+    set expected [expr {$name eq "double_cf" ? 2 : 1}]
+    if {$edited != $expected} {
+        error "the $name copy edited $edited lines of $netlist, not $expected"
     }
+    set copy [file join $root build noise_cases comparator_$name.spice]
     file mkdir [file dirname $copy]
     set channel [open $copy w]
     puts -nonewline $channel [join $lines \n]
     close $channel
+    return $copy
+}
 
-    set config [case comp_noise_double_cf.toml]
-    set runs {}
-    foreach {name netlist} [list single $netlist double $copy] {
-        set out [file join $root build noise_cases cf_$name]
-        lappend runs $name [open [list | signoff sim -D comparator=$netlist $config comp_noise \
-            --corner tt --out $out 2>@1] r]
-    }
-    # Either run may miss the noise row, so only a missing figure fails here.
-    foreach {name channel} $runs {
-        set run_output($name) [read $channel]
-        catch {close $channel}
-        if {![regexp {preamp_uv=([0-9.eE+-]+)} $run_output($name) -> preamp($name)]} {
-            error "no preamp_uv in the $name run: $run_output($name)"
+proc copy_figure {name figure} {
+    global root copies
+    if {[dict size $copies] == 0} {
+        set config [case comp_noise_double_cf.toml]
+        set jobs [list nominal [file join $root build spice comparator.spice]]
+        foreach copy {double_cf raised lowered} {
+            lappend jobs $copy [comparator_copy $copy]
+        }
+        set width [expr {[info exists ::env(TEST_JOBS)] ? $::env(TEST_JOBS) : 2}]
+        for {set first 0} {$first < [llength $jobs]} {incr first [expr {2 * $width}]} {
+            set runs {}
+            foreach {job netlist} [lrange $jobs $first [expr {$first + 2 * $width - 1}]] {
+                set out [file join $root build noise_cases copy_$job]
+                lappend runs $job [open [list | signoff sim -D comparator=$netlist $config comp_noise \
+                    --corner tt -j 1 --out $out 2>@1] r]
+            }
+            # Either run may miss the noise row, so only a missing figure fails here.
+            foreach {job channel} $runs {
+                dict set copies $job [read $channel]
+                catch {close $channel}
+            }
         }
     }
-    set ratio [expr {$preamp(single) / $preamp(double)}]
+    set output [dict get $copies $name]
+    if {![regexp "${figure}=(\[0-9.eE+-\]+)" $output -> value]} {
+        error "no $figure in the $name run: $output"
+    }
+    return $value
+}
+
+test double-cf {doubling C_F lowers the preamp part by about sqrt(2)} -body {
+    set ratio [expr {[copy_figure nominal preamp_uv] / [copy_figure double_cf preamp_uv]}]
     expr {$ratio > 1.2 && $ratio < 1.7 ? "about sqrt(2)" : "ratio $ratio"}
 } -result {about sqrt(2)}
+
+# The gate held 10 mV above INP acts as a larger input, so the balance falls
+# by 10 mV over the top plates' share of the input (about 0.95).
+test offset-raised-balance {+10 mV on the gate of M1 moves the balance by about -10.5 mV} -body {
+    set shift [expr {([copy_figure raised balance_uv] - [copy_figure nominal balance_uv]) / 1e3}]
+    expr {$shift > -11.5 && $shift < -9.5 ? "moved" : "shift $shift mV"}
+} -result moved
+
+test offset-lowered-balance {-10 mV on the gate of M1 moves the balance by about +10.5 mV} -body {
+    set shift [expr {([copy_figure lowered balance_uv] - [copy_figure nominal balance_uv]) / 1e3}]
+    expr {$shift > 9.5 && $shift < 11.5 ? "moved" : "shift $shift mV"}
+} -result moved
+
+test offset-raised-noise {+10 mV of offset keeps the noise within 10% of the nominal} -body {
+    set ratio [expr {[copy_figure raised noise_uv] / [copy_figure nominal noise_uv]}]
+    expr {abs($ratio - 1) < 0.1 ? "within" : "ratio $ratio"}
+} -result within
+
+test offset-lowered-noise {-10 mV of offset keeps the noise within 10% of the nominal} -body {
+    set ratio [expr {[copy_figure lowered noise_uv] / [copy_figure nominal noise_uv]}]
+    expr {abs($ratio - 1) < 0.1 ? "within" : "ratio $ratio"}
+} -result within
 
 cleanupTests

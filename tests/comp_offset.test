@@ -37,11 +37,15 @@ proc prepare {} {
         {^(xstage\s+\S+\s+\S+\s+\S+\s+\S+\s+)inp_src\M} \
         "voffset inp_src inp_offset 1m\n\\1inp_offset"
 
+    # 40 mV is beyond the search's +-30 mV.
+    set wide [shifted wide 40m]
+
     set logs [slip::simulate $folder [list \
         [list nominal comp_offset $nominal $benches {}] \
         [list raised comp_offset $raised $benches {}] \
         [list lowered comp_offset $lowered $benches {}] \
-        [list input comp_offset $nominal $offset_benches {}]]]
+        [list input comp_offset $nominal $offset_benches {}] \
+        [list wide comp_offset $wide $benches {}]]]
     lsort [dict keys $logs]
 }
 
@@ -62,7 +66,7 @@ set tolerance 0.03
 
 test runs {every run of the bench finished with a log} -body {
     prepare
-} -result {input lowered nominal raised}
+} -result {input lowered nominal raised wide}
 
 # PLANTED GATE SHIFT
 test nominal-small {the nominal comparator without mismatch reads under 0.1 mV} -body {
@@ -85,5 +89,43 @@ test gate-symmetric {the two shifts read opposite and equal} -body {
 test input-offset {1 mV off the positive input source, through 200 ohm and the sampling switch, reads +1 mV} -body {
     within [expr {[offset input] - [offset nominal]}] 1.0 $tolerance
 } -result 1
+
+# SEARCH
+# Every decision is logged as "comp_offset: step N at INPUT V decided 0 or 1".
+proc decisions {name} {
+    set found {}
+    foreach {- input decided} [regexp -all -inline -line \
+            {^comp_offset: step \d+ at (\S+) V decided ([01])\s*$} [dict get $::logs $name]] {
+        lappend found $input $decided
+    }
+    return $found
+}
+
+test confirming-pair {the figure is the middle of a low and a high decision at most 15 uV apart} -body {
+    lmap name {nominal raised lowered input} {
+        set low -1
+        set high 1
+        foreach {input decided} [decisions $name] {
+            if {$decided} {
+                set high [expr {min($high, $input)}]
+            } else {
+                set low [expr {max($low, $input)}]
+            }
+        }
+        list [expr {$high > $low && $high - $low <= 15.2e-6}] \
+            [within [offset $name] [expr {($low + $high) / 2 * 1e3}] 1e-6]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
+test few-decisions {each search takes 2 to 8 decisions} -body {
+    lmap name {nominal raised lowered input} {
+        set count [expr {[llength [decisions $name]] / 2}]
+        expr {$count >= 2 && $count <= 8}
+    }
+} -result {1 1 1 1}
+
+test out-of-range {a gate 40 mV off, beyond the search range, fails with no figure} -body {
+    list [slip::failed wide] [slip::figure [dict get $logs wide] offset_mv]
+} -result {1 {}}
 
 cleanupTests

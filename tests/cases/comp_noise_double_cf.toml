@@ -1,8 +1,9 @@
 include = "signoff/nemra_sar.limits.toml"
 name = "comp_noise_double_cf"
 
-# The comparator from the schematic netlist, or from the copy with C1 and C2
-# repeated that tests/comp_noise.test writes, chosen by -D comparator=...
+# The comparator from the schematic netlist, or from one of the copies that
+# tests/comp_noise.test writes (C1 and C2 repeated, or an offset planted on
+# the gate of M1), chosen by -D comparator=...
 [vars]
 comparator = "build/spice/comparator.spice"
 

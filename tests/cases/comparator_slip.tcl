@@ -1,7 +1,7 @@
 namespace eval slip {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable config [file join $root tests cases comparator_slip.toml]
-    variable parallel 2
+    variable parallel 2    ;# TEST_JOBS, where set, overrides it
     variable outcomes [dict create]
 }
 
@@ -45,6 +45,13 @@ proc slip::simulate {folder jobs} {
     variable root
     variable config
     variable parallel
+    global env
+    if {[info exists env(TEST_JOBS)]} {
+        if {![string is integer -strict $env(TEST_JOBS)] || $env(TEST_JOBS) < 1} {
+            error "slip: TEST_JOBS is '$env(TEST_JOBS)', not a count of runs"
+        }
+        set parallel $env(TEST_JOBS)
+    }
     cd $root
     set logs [dict create]
     for {set first 0} {$first < [llength $jobs]} {incr first $parallel} {
