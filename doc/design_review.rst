@@ -4,9 +4,12 @@ Design review
 Before design work the plan was checked against the requirements alone, by
 working concrete cases through it, and only faults that could be shown were
 kept. A second check of the plan later added DR13 to DR16, and the check
-of the first landing and of the updated plan added DR17 to DR25. The table keeps
-each failing case, its severity, the fix, and the run or test that covers
-it.
+of the first landing and of the updated plan added DR17 to DR25. DR26 to
+DR29 came from the check of the landing that drew the comparator and skew
+cell and added the model, and DR30 to DR34 from a check of the plan's
+layout entries and its CI budget. The table keeps each failing case, its
+severity, the fix, and the run or test that covers it. Runs named by letter
+are those of the datasheet's Runs table.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +47,8 @@ it.
        capacitor and the C_F-doubling case. That case read a ratio of 1.12
        in an earlier run and was a listed miss. Once a clash of variable
        names in the test file was mended, it read 1.24 in run A of the
-       datasheet, inside its 1.2 to 1.7 band, and it is no longer listed.
+       datasheet, inside its 1.2 to 1.7 band. With the 12-instant estimate
+       of DR28 it reads 1.17 and is listed again (tests/listed_misses).
    * - DR3
      - Noise is worst at ff_hot, so a comparator sized for 400 uV at
        ss_cold reads 680 to 730 uV at ff_hot.
@@ -282,3 +286,91 @@ it.
        close to the CLK2 edge at ss_cold.
      - comp_noise at every corner in both configurations, and the transient
        cross-check recorded in doc/noise_xcheck.rst.
+   * - DR26
+     - A clean-clone ``.ci/run`` took 32 minutes and 195 core-minutes on 8
+       cores and failed, because comp_noise reached its 10-minute time-out
+       while the tests and both configurations shared the cores. On two
+       cores it would need far more than the 120 minutes that CI is given.
+     - blocks landing
+     - Every bench was made cheaper without dropping a row, corner, sample,
+       fault or test (comp_noise 150 s to under 55 s a run, boot_stress
+       467 s to 37 s, dc_codes 174 s to about 75 s), and ``make check``
+       gives its three jobs their own shares of the cores, so on two cores
+       the jobs ask for three cores at most.
+     - The itemised CI table in doc/results.rst from run G, the user and
+       system time of run G, and the two-core run H.
+   * - DR27
+     - The noise follows where CLK2 falls against the collapse of F, and
+       C1 and C2 follow the cap corner while the skew delay does not, so
+       the worst noise lies outside the locked corners (498 uV at sf_hot).
+     - degrades margin
+     - comp_noise joins the crossings runs, and the skew delay is made to
+       follow the cap corner.
+     - Not yet covered. The skew cell's tracking of the cap corner and the
+       crossings runs of comp_noise come with the comparator's margin work,
+       before the input path is drawn.
+   * - DR28
+     - comp_noise gave no figure for seven of twelve mismatch samples at
+       ss_cold and ss_hot: a negative gain from an input that moved in 1 uV
+       steps, and operating points that fell back to a transient.
+     - latent fault
+     - The differential input has sources of its own, the balance is a
+       secant search on the LP-LN split, the operating point gets 1000
+       iterations, and the post script gives no figure on a fallback
+       operating point (doc/failures.rst).
+     - tests/comp_noise.test plants +10 and -10 mV of offset and reads the
+       nominal noise within 4%; the row noise_mismatch runs ten mismatch
+       samples at ss_hot in every CI run (run G); the transient cross-check
+       agrees within the factor of 1.5 (doc/noise_xcheck.rst).
+   * - DR29
+     - Extraction of a drawn array may merge a group's units into fewer
+       devices that share one mismatch draw, and bottom-plate wires under
+       the top plate add to their group's weight.
+     - degrades margin
+     - Each unit stays its own device, and array_mismatch runs on the
+       extracted array.
+     - Not yet covered. It comes with the drawn cdac, whose MIM device count
+       and array_mismatch run will be recorded.
+   * - DR30
+     - Bottom-plate wiring under the top plate gives each group a different
+       weight (about 47 aF per um), enough to fail array_inl and take the
+       model's SNDR to about 53 dB.
+     - blocks a row
+     - One identical stub per unit, trunks outside the grid or under a
+       grounded shield, and the dummy ring away from the top plate.
+     - Not yet covered. It comes with the drawn cdac (nominal extracted INL
+       under 0.1 LSB, C_p by part).
+   * - DR31
+     - The CI budget was about twice over before any further cell was
+       drawn, and drawing adds DRC, LVS and extraction of a 512-unit cell
+       and coupling capacitors in every sar_core run.
+     - risk to CI time
+     - The budget is kept as an itemised table in doc/results.rst, and each
+       landing that adds a drawn cell shows a two-core clean-clone run under
+       90 minutes.
+     - The table and the two-core run H for this landing. The drawn cells'
+       own costs are added with them.
+   * - DR32
+     - A drawn sar_core that holds the logic's routed block fails LVS,
+       because sar_core's netlist has no logic.
+     - blocks a row
+     - sar_core is drawn as its netlist, and the logic's block sits beside
+       it in a separate macro cell with its own DRC and LVS.
+     - Not yet covered. It comes with the top level.
+   * - DR33
+     - Once a block is drawn, benches that probe it by device name break,
+       and boot_ron reads the switch current by device name.
+     - blocks a row
+     - No bench of a drawn block probes a device by name, and probed nets
+       are labelled in sar_core's top cell.
+     - Not yet covered. boot_ron moves to a port current with the drawn
+       bootstrap switch.
+   * - DR34
+     - Each new extraction redraws the comparator's 40 offset samples, and
+       at 4.43 mV sigma a fresh estimate exceeds 5 mV about one time in
+       eight.
+     - latent fault
+     - The comparator's offset sigma is brought to 3.9 mV or below before
+       more cells are drawn.
+     - Not yet covered. It comes with the comparator's margin work, before
+       the input path is drawn.

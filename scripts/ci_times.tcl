@@ -4,8 +4,10 @@ namespace eval ci_times {}
 # A tool run of signoff leaves NAME.cmd beside NAME, written as the run
 # starts, and NAME is last written as it ends. The tools of one folder (a
 # deck and its post script, or an extraction and its match) count as one
-# run. Each run is {group run start end}, with the group its folder less
-# the last level.
+# run. A fault's replay is a whole signoff run with tool runs of its own
+# below it, so a folder that holds further runs is left out and only those
+# are counted. Each run is {group run start end}, with the group its folder
+# less the last level.
 proc ci_times::runs {top} {
     set found {}
     set pending [list $top]
@@ -39,9 +41,25 @@ proc ci_times::runs {top} {
         if {$group eq "."} {
             set group $relative
         }
-        lappend found [list $group [file tail $folder] $start $end]
+        lappend found [list $group [file tail $folder] $start $end $folder]
     }
-    return $found
+
+    # OUTER RUNS
+    set kept {}
+    foreach run $found {
+        set folder [lindex $run 4]
+        set outer 0
+        foreach other $found {
+            if {[string match $folder/* [lindex $other 4]]} {
+                set outer 1
+                break
+            }
+        }
+        if {!$outer} {
+            lappend kept [lrange $run 0 3]
+        }
+    }
+    return $kept
 }
 
 # TABLE

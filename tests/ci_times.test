@@ -54,6 +54,14 @@ test deck-and-post {a deck and its post script in one folder are one run} -body 
     rows $path
 } -result {{{spec/boot_thd 1 2.50 2.50 2.50}} 2.50}
 
+test replay-left-out {a run that holds further runs below it is not counted again} -body {
+    set path [fresh replay]
+    fake_run [file join $path faults array_msb_column] 0 600
+    fake_run [file join $path faults array_msb_column run spec model_sndr tt] 0 120
+    fake_run [file join $path faults array_msb_column run spec model_sndr ff_hot] 120 300
+    rows $path
+} -result {{{faults/array_msb_column/run/spec/model_sndr 2 3.00 2.50 5.00}} 5.00}
+
 test missing-log {a command file without its log fails} -body {
     set path [fresh missing]
     fake_run [file join $path spec dc_codes tt] 0 60
