@@ -22,7 +22,7 @@ reference, with no trim, so every figure below is untrimmed.
      - ±1.2 V differential, one LSB is 2.34 mV
      -
    * - SNDR at 497.8 kHz, -1 dBFS
-     - 60.1 dB at tt, 59.6 dB at ss_hot
+     - 60.2 dB at tt, 59.7 dB at ss_hot
      - model
    * - Power at 1 MS/s, with reference current, without logic
      - 16.7 uW at tt
@@ -252,7 +252,7 @@ half-period.
 Results
 -------
 
-The figures come from one run of ``make check`` (run A under Runs). Each
+The figures come from one run of ``.ci/run`` (run G under Runs). Each
 row is judged at the corners given in its column, and an empty cell is a
 corner at which the row is not judged.
 
@@ -283,10 +283,10 @@ corner at which the row is not judged.
      - extracted
    * - Comparator noise, estimate from .noise (uV)
      - at most 600 (stretch 400)
-     - 358
-     - 333
-     - 422
-     - 347
+     - 342
+     - 320
+     - 411
+     - 330
      - extracted
    * - Largest code error from the eight-input fit (LSB)
      - 1 at tt, 2
@@ -305,22 +305,22 @@ corner at which the row is not judged.
    * - Power at 1 MS/s without logic (uW)
      - at most 120 at tt
      - 16.7
-     - 15.6
+     - 15.5
      - 16.5
      - 23.7
      - extracted
    * - SNDR, 497.8 kHz at -1 dBFS (dB)
      - at least 55
-     - 60.13
-     - 60.09
-     - 59.62
-     - 60.04
+     - 60.20
+     - 60.21
+     - 59.67
+     - 60.14
      - model
    * - SFDR of the same record (dB)
      -
-     - 75.8
-     - 79.4
-     - 78.6
+     - 75.6
+     - 79.3
+     - 78.7
      - 74.9
      - model
    * - Model against transistor codes (LSB)
@@ -356,7 +356,7 @@ corner at which the row is not judged.
      - 58.8
      - 71.3
      - 95.3
-     - 50.8
+     - 50.9
      - schematic
    * - First code after a supply ramp less the second (LSB)
      - 0
@@ -372,7 +372,7 @@ corner at which the row is not judged.
      -
      -
      - schematic
-   * - Switch on-resistance, largest over 0.3 to 1.5 V (ohm), run E
+   * - Switch on-resistance, largest over 0.3 to 1.5 V (ohm)
      - at most 500
      -
      -
@@ -388,15 +388,17 @@ corner at which the row is not judged.
      - schematic
    * - Worst harmonic of the sampled sine (dBc)
      - at most -70
-     - -82.6
-     - -88.1
-     - -85.1
-     - -91.0
+     - -89.2
+     - -88.8
+     - -85.8
+     - -90.6
      - schematic
 
 "Extracted" rows ran the comparator and the skew cell from their layouts
 and every other block from its schematic. The noise row of the comparator's
-own configuration read 330 to 432 uV over the four corners in the same run.
+own configuration read 318 to 406 uV over the four corners in the same run,
+and each of ten mismatch samples at ss_hot read 384 to 455 uV (row
+noise_mismatch, extracted, limit 600 uV).
 The model's rows take every parameter from block simulations in the same
 command at that corner: Q_p(V) from sar_core with its top plates swept over
 0.3 to 1.5 V, the group capacitances of one fixed-seed mismatch sample of
@@ -404,7 +406,7 @@ both arrays (seed 11, largest group deviation 0.26 to 0.29%), the nominal
 comparator's offset (0.05 to 0.15 mV) and its noise by the comp_noise
 method. The SNDR budget at tt is quantization 651 uV (less than 677 uV
 because the positive gain error widens the LSB at the input), the
-comparator 358 uV and kT/C 54 uV.
+comparator 342 uV and kT/C 54 uV.
 
 The logic's rows are met too: its self-checking testbench around the model
 (1295 conversions across and beyond full scale, 96 reset cases) counts no
@@ -455,7 +457,8 @@ their own sources.
      - 120 limit
 
 The blocks add up to the 16.69 uW that dc_codes read at tt in run A from
-its three sources alone.
+its three sources alone. Run B used dc_codes at its earlier 0.2 ns step,
+and run G, at a step of up to 2 ns, reads 16.71 uW.
 
 The comparator draws twice its share of the budget. Its power was not split
 further. C1 and C2, the 5.5 um MIM capacitors on F+ and F- that the noise
@@ -484,25 +487,25 @@ without the logic.
      - Power (uW)
      - FOM (fJ per step)
    * - tt
-     - 60.13
-     - 9.70
+     - 60.20
+     - 9.71
      - 16.7
-     - 20.1
+     - 20.0
    * - ss_cold
-     - 60.09
-     - 9.69
-     - 15.6
-     - 18.9
+     - 60.21
+     - 9.71
+     - 15.5
+     - 18.5
    * - ss_hot
-     - 59.62
-     - 9.61
+     - 59.67
+     - 9.62
      - 16.5
-     - 21.1
+     - 21.0
    * - ff_hot
-     - 60.04
-     - 9.68
+     - 60.14
+     - 9.70
      - 23.7
-     - 28.8
+     - 28.5
 
 Input range
 -----------
@@ -510,7 +513,7 @@ Input range
 The top-plate parasitic (about 110 fF a side) attenuates every array step,
 so the gain error is positive and the codes reach 0 and 1023 before ±1.2 V.
 The range over which no code clips was measured with the noiseless model at
-each corner (model_dc, run A), by halving towards the input at which the
+each corner (model_dc, run G), by halving towards the input at which the
 code first leaves 0 and first reaches 1023.
 
 .. list-table::
@@ -523,7 +526,7 @@ code first leaves 0 and first reaches 1023.
      - -1151.4
      - 1151.7
    * - ss_cold
-     - -1160.1
+     - -1160.2
      - 1160.3
    * - ss_hot
      - -1160.1
@@ -542,7 +545,7 @@ samples, which boot_stress applies both ways at ff_hot: the largest voltage
 between any two terminals of any device is 1.933 V (MG2 and the small
 capacitors' nodes), against the 1.95 V limit of the kit's 1.8 V devices,
 and the input dummies see 1.50 V. The on-resistance over the range is
-166.6 to 194.2 ohm (run E) at ss_hot.
+166.6 to 194.2 ohm at ss_hot (run E, and 194.17 ohm largest in run G).
 
 Clock stop during tracking
 --------------------------
@@ -637,7 +640,11 @@ KLayout deck and Magic's full rules and match their schematics in Netgen.
 Runs
 ----
 
-Every run was made on 2026-12-25 on the sources committed with this page.
+Runs A to F were made on 2026-12-25 on the sources of commit 46beb74 or
+earlier, as each row says, before the benches were made cheaper. Runs G
+and H were made on 2026-12-26 on commits 59c9060 and 7918ade, which differ
+from the sources of this page only in documents and in the time table's
+script, and every figure of the Results table comes from run G.
 
 .. list-table::
    :header-rows: 1
@@ -660,7 +667,8 @@ Every run was made on 2026-12-25 on the sources committed with this page.
        length, comparator and skew cell extracted.
    * - D
      - ``make datasheet-plots`` on run A, and ``make plots`` (dc_codes at tt)
-       for the conversion plot.
+       for the conversion plot. The plots were not redrawn from run G, whose
+       model spectrum at tt reads 60.20 dB against run A's 60.13 dB.
    * - E
      - ``signoff sim signoff/nemra_sar.toml boot_ron --corner ss_hot`` after
        boot_ron changed to divide by the switch's own drain current.
@@ -669,3 +677,12 @@ Every run was made on 2026-12-25 on the sources committed with this page.
        1578 s, ``SIGNOFF PASS`` on the converter configuration and
        ``SIGNOFF OPEN`` on the comparator's, with every figure equal to run
        A's and boot_ron equal to run E's.
+   * - G
+     - ``.ci/run`` on a clean clone of commit 59c9060 with an empty HOME, on
+       8 cores with nothing else running: 737 s and 59.3 core-minutes,
+       ``SIGNOFF PASS`` on the converter configuration and ``SIGNOFF OPEN``
+       on the comparator's. doc/results.rst itemises its time.
+   * - H
+     - The same on a clean clone of commit 7918ade, pinned to two cores
+       (``taskset -c 0,1``) with an empty HOME: 2713 s and 59.5
+       core-minutes, with the same verdicts as run G.

@@ -297,8 +297,9 @@ are those of the datasheet's Runs table.
        467 s to 37 s, dc_codes 174 s to about 75 s), and ``make check``
        gives its three jobs their own shares of the cores, so on two cores
        the jobs ask for three cores at most.
-     - The itemised CI table in doc/results.rst from run G, the user and
-       system time of run G, and the two-core run H.
+     - The itemised CI table in doc/results.rst from run G (12.3 minutes
+       and 59.3 core-minutes on 8 cores), and the two-core run H (45.2
+       minutes and 59.5 core-minutes).
    * - DR27
      - The noise follows where CLK2 falls against the collapse of F, and
        C1 and C2 follow the cap corner while the skew delay does not, so
@@ -348,8 +349,8 @@ are those of the datasheet's Runs table.
      - The budget is kept as an itemised table in doc/results.rst, and each
        landing that adds a drawn cell shows a two-core clean-clone run under
        90 minutes.
-     - The table and the two-core run H for this landing. The drawn cells'
-       own costs are added with them.
+     - The table and the two-core run H (45.2 minutes) for this landing.
+       The drawn cells' own costs are added with them.
    * - DR32
      - A drawn sar_core that holds the logic's routed block fails LVS,
        because sar_core's netlist has no logic.

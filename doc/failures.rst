@@ -339,7 +339,8 @@ CI over its time budget
   its speed against a wall-clock time-out. The benches were made cheaper
   without dropping a row, corner, sample, fault or test (doc/results.rst,
   CI time), and ``make check`` now gives each of its three jobs its own
-  share of the cores.
+  share of the cores. Run G of the datasheet then took 12.3 minutes and
+  59.3 core-minutes on 8 cores.
 
 Noise estimate void on comparators with offset
   Over six mismatch samples each at ss_cold and ss_hot, seven comp_noise
@@ -367,7 +368,8 @@ Noise estimate void on comparators with offset
   shows a transient operating point, failed stepping, a timestep too small
   or a singular matrix. A test plants ±10 mV of offset and gets the nominal
   noise within 4%, and the row noise_mismatch holds ten mismatch samples at
-  ss_hot, whose balances run from -6.9 to +7.3 mV.
+  ss_hot, whose balances ran from -6.9 to +7.3 mV in run G of the
+  datasheet.
 
 Sampled distortion read through the time step
   boot_thd ran at a 1 ns step since the real load made a 100 ps step too

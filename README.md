@@ -55,10 +55,8 @@ twisted about the cell's axis. Both cells are signed off after extraction.
 
 ## Results
 
-Every figure below comes from one run of `make check` in the working tree
-on the sources committed with it (run A of doc/datasheet.rst), except the
-on-resistance, which comes from run E after boot_ron changed to divide by
-the switch's own current. The
+Every figure below comes from one run of `.ci/run` on a clean clone of
+commit 59c9060 with an empty HOME (run G of doc/datasheet.rst). The
 comparator and the skew cell ran from their extracted layouts in every
 bench, and every other block from its schematic with estimated wire loads.
 The model's rows come from the real-number model, whose parameters come
@@ -69,11 +67,11 @@ gives every corner, and doc/results.rst the details.
 |---|---|---|---|
 | Comparator offset sigma, 40 fixed-seed samples | at most 5 mV (stretch 3) | 4.43 mV | tt |
 | Comparator decision time at 1 mV | at most 4 ns | 2.28 ns | ss_cold |
-| Comparator input-referred noise, estimate from .noise | at most 600 uV (stretch 400) | 422 uV | ss_hot |
+| Comparator input-referred noise, estimate from .noise | at most 600 uV (stretch 400) | 411 uV | ss_hot |
 | Gain error of the eight-input fit | within ±10% | 3.89% at tt, 4.80% worst | ff_hot |
 | Largest code error from the straight-line fit | at most 1 LSB at tt, 2 LSB at every corner | 0.39 LSB at tt, 0.46 LSB worst | ss_cold, ss_hot |
 | Power at 1 MS/s with reference current, without logic | at most 120 uW | 16.7 uW | tt |
-| SNDR, 497.8 kHz sine at -1 dBFS, 4096 points (model) | at least 55 dB | 59.62 dB | ss_hot |
+| SNDR, 497.8 kHz sine at -1 dBFS, 4096 points (model) | at least 55 dB | 59.67 dB | ss_hot |
 | Model against transistor codes, eight inputs | at most 1 LSB | 1 LSB | every corner |
 | Failed checks of the logic bench around the model | 0 | 0 | |
 | Unknown outputs after reset in Icarus | 0 | 0 | |
@@ -87,19 +85,23 @@ The project's own rows, from the same run:
 | Skew delay less the integration time | at least 0 ns | 0.11 ns | ss_cold |
 | 256-unit group settling to 0.25 LSB | at most 25 ns | 5.6 ns | ss_hot |
 | Tracking to 0.1 LSB after a 2.4 V step | at most 280 ns | 95 ns | ss_hot |
+| Comparator noise of each of 10 mismatch samples, estimate from .noise | at most 600 uV | 455 uV | ss_hot |
 | First code after a supply ramp less the second | 0 LSB | 0 LSB | ss_cold, ff_hot |
 | Array INL from 20 mismatch samples, mean + 3 sigma | at most 0.43 LSB | 0.11 LSB | tt |
 | Bootstrap switch on-resistance | at most 500 ohm | 194.2 ohm | ss_hot |
 | Largest terminal-pair voltage in the bootstrap switch | at most 1.95 V | 1.933 V | ff_hot |
-| Worst harmonic of the sampled sine, -1 dBFS | at most -70 dBc | -82.6 dBc | tt |
+| Worst harmonic of the sampled sine, -1 dBFS | at most -70 dBc | -85.8 dBc | ss_hot |
 
 Both drawn cells pass DRC (the kit's KLayout deck and Magic's full rules)
 and LVS, and all four planted faults were caught. The converter
 configuration ended `SIGNOFF PASS`. The comparator's noise row in
-`signoff/comparator.toml` is met (330 to 432 uV) but is not counted as
+`signoff/comparator.toml` is met (318 to 406 uV) but is not counted as
 extracted while its input path is schematic, so that configuration ends
-`SIGNOFF OPEN` with the row in `signoff/pending`. The clean-clone run of
-`.ci/run` on commit 00b4d59 took 1578 s and gave the same figures.
+`SIGNOFF OPEN` with the row in `signoff/pending`. Run G took 737 s and
+59.3 core-minutes (user plus system) on 8 cores, against a CI budget of
+100 core-minutes, and the same run pinned to two cores (run H) took 45.2
+minutes and 59.5 core-minutes with the same verdicts. doc/results.rst
+itemises where the time goes.
 
 ![Top plates through the first two conversions at tt](doc/plots/conversion_tt.png)
 
@@ -122,12 +124,13 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
 A typical conversion of the eight DC inputs, which prints the eight codes
-(about 3 minutes):
+(about 80 s):
 
     make && signoff sim signoff/nemra_sar.toml dc_codes --corner tt
 
 The tests and the whole sign-off, as CI runs them (the tests and both
-configurations run at once, and their logs are printed in turn):
+configurations run at once, each on its own share of the cores, and their
+logs are printed in turn, followed by the time of every signoff run):
 
     make check
 
