@@ -475,7 +475,7 @@ plus system time of ``.ci/run``), and no simulation may take more than a
 third of its bench's time-out (10 minutes for every bench here) on an idle
 machine. Run G took 12.3 minutes on 8 cores and 59.3 core-minutes (57.7
 user, 1.6 system), and run H, pinned to two cores, 45.2 minutes and 59.5
-core-minutes. The last clean-clone run before it took 32 minutes and
+core-minutes. The last clean-clone run before them took 32 minutes and
 195 core-minutes and failed on a time-out (DR26 of doc/design_review.rst).
 
 ``make check`` gives its three jobs their own shares of the cores, because
