@@ -1,4 +1,4 @@
-bootstrap switch terminal-pair stress with full-scale steps both ways
+bootstrap switch gate, drain and source pair stress with full-scale steps both ways
 .include spice/sar_core.spice
 .include spice/cdac.spice
 

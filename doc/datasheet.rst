@@ -31,7 +31,7 @@ reference, with no trim, so every figure below is untrimmed.
      - 20 fJ per conversion step at tt
      - extracted and model
    * - Comparator offset sigma
-     - 4.43 mV
+     - 4.43 mV at tt (40 samples)
      - extracted
    * - Area of the drawn cells
      - comparator 799 um2, skew cell 73 um2 (the array is not drawn yet)
@@ -379,7 +379,7 @@ corner at which the row is not judged.
      - 194.2
      -
      - schematic
-   * - Switch terminal-pair voltage, full-scale steps (V)
+   * - Switch gate, drain and source pair voltage, full-scale steps (V)
      - at most 1.95
      -
      -
@@ -542,10 +542,13 @@ of the model's ranges. A -1 dBFS sine (±1.07 V) stays inside every range. Each 
 from 0.3 to 1.5 V. At the ends of that range the bootstrap switch sees its
 largest stress when the input steps from one end to the other between two
 samples, which boot_stress applies both ways at ff_hot: the largest voltage
-between any two terminals of any device is 1.933 V (MG2 and the small
-capacitors' nodes), against the 1.95 V limit of the kit's 1.8 V devices,
-and the input dummies see 1.50 V. The on-resistance over the range is
-166.6 to 194.2 ohm at ss_hot (run E, and 194.17 ohm largest in run G).
+between any two of gate, drain and source of any device, or across any
+capacitor, is 1.933 V (MG2 and the small capacitors' nodes), against the
+1.95 V limit of the kit's 1.8 V devices, and the input dummies see 1.50 V.
+Pairs with the body are not included. The nfets' bodies are on VSS, while
+the boosted gates of MS, MI, MPD and MG1 reach VIN + VDD. The on-resistance
+over the range is 166.6 to 194.2 ohm at ss_hot (run E, and 194.17 ohm
+largest in run G).
 
 Clock stop during tracking
 --------------------------

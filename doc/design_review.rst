@@ -147,8 +147,10 @@ are those of the datasheet's Runs table.
      - blocks a row
      - The boosted gate rises through a weak device (MI), so the top plate
        follows it, and the gate discharge is split over two cascodes.
-       boot_stress reports the largest terminal-pair voltage of every device
-       with full-scale steps both ways, at a 2 ps step.
+       boot_stress reports, for every device, the largest voltage between
+       any two of gate, drain and source (pairs with the body are not
+       included), with full-scale steps both ways and a 2 ps step around
+       the fast edges.
      - boot_stress row at ff_hot: 1.933 V with the switches loaded by
        sar_core and one tracking phase from hold (doc/results.rst). The
        earlier form of the bench, on the stand-in load, gave at most

@@ -89,7 +89,7 @@ The project's own rows, from the same run:
 | First code after a supply ramp less the second | 0 LSB | 0 LSB | ss_cold, ff_hot |
 | Array INL from 20 mismatch samples, mean + 3 sigma | at most 0.43 LSB | 0.11 LSB | tt |
 | Bootstrap switch on-resistance | at most 500 ohm | 194.2 ohm | ss_hot |
-| Largest terminal-pair voltage in the bootstrap switch | at most 1.95 V | 1.933 V | ff_hot |
+| Largest gate, drain or source pair voltage in the bootstrap switch | at most 1.95 V | 1.933 V | ff_hot |
 | Worst harmonic of the sampled sine, -1 dBFS | at most -70 dBc | -85.8 dBc | ss_hot |
 
 Both drawn cells pass DRC (the kit's KLayout deck and Magic's full rules)
