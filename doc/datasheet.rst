@@ -37,7 +37,9 @@ reference, with no trim, so every figure below is untrimmed.
      - comparator 799 um2, skew cell 73 um2 (the array is not drawn yet)
      - layout
 
-Every figure names its run under Runs at the end. "Extracted" means that
+The figures of this summary come from run G, except the areas, which are
+those of the drawn layouts. The runs are listed under Runs at the end.
+"Extracted" means that
 the comparator and the skew cell ran from their drawn layouts
 (capacitance only) while the bootstrap switches, the arrays with their
 switches and the kit cells ran from their schematics with estimated wire
@@ -541,12 +543,13 @@ ff_hot) puts full scale at ±1155, ±1163, ±1164 and ±1145 mV, within 5 mV
 of the model's ranges. A -1 dBFS sine (±1.07 V) stays inside every range. Each input may swing
 from 0.3 to 1.5 V. At the ends of that range the bootstrap switch sees its
 largest stress when the input steps from one end to the other between two
-samples, which boot_stress applies both ways at ff_hot: the largest voltage
-between any two of gate, drain and source of any device, or across any
-capacitor, is 1.933 V (MG2 and the small capacitors' nodes), against the
-1.95 V limit of the kit's 1.8 V devices, and the input dummies see 1.50 V.
-Pairs with the body are not included. The nfets' bodies are on VSS, while
-the boosted gates of MS, MI, MPD and MG1 reach VIN + VDD. The on-resistance
+samples, which boot_stress applies both ways at ff_hot (run G, schematic):
+the largest voltage between any two of gate, drain and source of any
+device, or across any capacitor, is 1.933 V (MG2 and the small
+capacitors' nodes), against the 1.95 V limit of the kit's 1.8 V devices,
+and the input dummies see 1.50 V. Pairs with the body are not included.
+The nfets' bodies are on VSS, while the boosted gates of MS, MI, MPD and
+MG1 reach about VIN + VDD. The on-resistance
 over the range is 166.6 to 194.2 ohm at ss_hot (run E, and 194.17 ohm
 largest in run G).
 
@@ -646,8 +649,10 @@ Runs
 Runs A to F were made on 2026-12-25 on the sources of commit 46beb74 or
 earlier, as each row says, before the benches were made cheaper. Runs G
 and H were made on 2026-12-26 on commits 59c9060 and 7918ade, which differ
-from the sources of this page only in documents and in the time table's
-script, and every figure of the Results table comes from run G.
+from the sources of this page only in documents, in the time table's
+script and in boot_stress's title line, and every figure of the Results
+table comes from run G. Run I was made on 2026-12-26 on commit 5b16b68 on
+a slower machine.
 
 .. list-table::
    :header-rows: 1
@@ -689,3 +694,11 @@ script, and every figure of the Results table comes from run G.
      - The same on a clean clone of commit 7918ade, pinned to two cores
        (``taskset -c 0,1``) with an empty HOME: 2713 s and 59.5
        core-minutes, with the same verdicts as run G.
+   * - I
+     - ``.ci/run`` on a clean clone of commit 5b16b68 with an empty HOME, on
+       8 cores of a slower machine with nothing else running: 1054 s and
+       91.2 core-minutes. The converter configuration ended ``SIGNOFF
+       PASS`` and the comparator's ``SIGNOFF OPEN``, and the tests gave 263
+       passed with 1 listed miss. doc/results.rst gives its time.
+       Of its figures only boot_stress's, boot_ron's and the offset sigma
+       were compared with run G's, and they were equal.

@@ -478,6 +478,15 @@ user, 1.6 system), and run H, pinned to two cores, 45.2 minutes and 59.5
 core-minutes. The last clean-clone run before them took 32 minutes and
 195 core-minutes and failed on a time-out (DR26 of doc/design_review.rst).
 
+Run I, on commit 5b16b68 and a slower machine, took 17.6 minutes on 8
+cores and 91.2 core-minutes (89.0 user, 2.2 system), inside the budget but
+with less than a tenth of it to spare. On that machine, idle, boot_stress
+at ff_hot took 46.6 s against the 37 s, under load, of the per-bench table
+further below, and in run I the mean run of each bench took 1.3 to 1.8
+times its run-G figure in the itemised table. The longest single
+simulation was comp_noise in the comparator configuration at 3.18
+minutes, against the 3.33 minutes that a third of its time-out allows.
+
 ``make check`` gives its three jobs their own shares of the cores, because
 the time-outs count wall-clock minutes: the comparator's configuration and
 the tests take one core each (the tests two from 6 cores up), and the
@@ -582,8 +591,9 @@ The longest test files were comp_noise.test (105 s), comp_delay.test
 (93 s), comp_offset.test (30 s), power_up.test (22 s) and
 cdac_settle.test (21 s).
 
-Every single simulation now takes well under the 3.3 minutes that a third
-of its time-out allows. Each was timed by ``signoff sim`` at one corner,
+In run G every single simulation took well under the 3.3 minutes that a
+third of its time-out allows, and in run I, on the slower machine, just
+under it (above). Each was timed by ``signoff sim`` at one corner,
 before and after it was made cheaper, always with other simulations running
 beside it (a load of 3 to 6 on 8 cores), because no idle machine was to be
 had while the benches changed. The figures are therefore upper bounds of

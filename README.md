@@ -100,7 +100,8 @@ extracted while its input path is schematic, so that configuration ends
 `SIGNOFF OPEN` with the row in `signoff/pending`. Run G took 737 s and
 59.3 core-minutes (user plus system) on 8 cores, against a CI budget of
 100 core-minutes, and the same run pinned to two cores (run H) took 45.2
-minutes and 59.5 core-minutes with the same verdicts. doc/results.rst
+minutes and 59.5 core-minutes with the same verdicts. On a slower
+machine, run I took 91.2 core-minutes on 8 cores. doc/results.rst
 itemises where the time goes.
 
 ![Top plates through the first two conversions at tt](doc/plots/conversion_tt.png)
