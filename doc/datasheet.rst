@@ -651,8 +651,8 @@ earlier, as each row says, before the benches were made cheaper. Runs G
 and H were made on 2026-12-26 on commits 59c9060 and 7918ade, which differ
 from the sources of this page only in documents, in the time table's
 script and in boot_stress's title line, and every figure of the Results
-table comes from run G. Run I was made on 2026-12-26 on commit 5b16b68 on
-a slower machine.
+table comes from run G. Runs I and J were made on 2026-12-26 on commits
+5b16b68 and 3abf595, on a slower machine.
 
 .. list-table::
    :header-rows: 1
@@ -699,6 +699,11 @@ a slower machine.
        8 cores of a slower machine with nothing else running: 1054 s and
        91.2 core-minutes. The converter configuration ended ``SIGNOFF
        PASS`` and the comparator's ``SIGNOFF OPEN``, and the tests gave 263
-       passed with 1 listed miss. doc/results.rst gives its time.
-       Of its figures only boot_stress's, boot_ron's and the offset sigma
-       were compared with run G's, and they were equal.
+       passed with 1 listed miss. Of its figures only boot_stress's,
+       boot_ron's and the offset sigma were compared with run G's, and they
+       were equal. doc/results.rst gives its time.
+   * - J
+     - The same on a clean clone of commit 3abf595, pinned to two cores
+       (``taskset -c 0,1``) with an empty HOME: 3687 s and 80.3
+       core-minutes, with the same verdicts and test results as run I and
+       a values.csv of the converter configuration equal to run I's.

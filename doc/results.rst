@@ -486,6 +486,16 @@ further below, and in run I the mean run of each bench took 1.3 to 1.8
 times its run-G figure in the itemised table. The longest single
 simulation was comp_noise in the comparator configuration at 3.18
 minutes, against the 3.33 minutes that a third of its time-out allows.
+Alone on the same machine, that bench took 68 s at ss_hot.
+
+Run J, the same CI pinned to two cores of that machine, took 61.5 minutes
+and 80.3 core-minutes (78.5 user, 1.8 system), against the 120-minute stop.
+There comp_noise in the comparator configuration took 4.40 minutes a run
+on average and 5.08 at most, sharing two cores with the tests and the
+converter's configuration. That is above a third of its 10-minute
+time-out, though the bench alone stays far below it, and half the time-out
+is the margin left to a wall-clock failure on a two-core machine of this
+speed.
 
 ``make check`` gives its three jobs their own shares of the cores, because
 the time-outs count wall-clock minutes: the comparator's configuration and

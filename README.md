@@ -101,8 +101,9 @@ extracted while its input path is schematic, so that configuration ends
 59.3 core-minutes (user plus system) on 8 cores, against a CI budget of
 100 core-minutes, and the same run pinned to two cores (run H) took 45.2
 minutes and 59.5 core-minutes with the same verdicts. On a slower
-machine, run I took 91.2 core-minutes on 8 cores. doc/results.rst
-itemises where the time goes.
+machine, run I took 91.2 core-minutes on 8 cores, and run J, pinned to two
+cores, 61.5 minutes and 80.3 core-minutes. doc/results.rst itemises where
+the time goes.
 
 ![Top plates through the first two conversions at tt](doc/plots/conversion_tt.png)
 
